@@ -1,0 +1,77 @@
+* Curlew-IF output noise estimate, OTA in the readout phase
+
+* ngspice has no periodic noise analysis, so the figure is an estimate. This
+* deck runs .noise on the OTA in its readout configuration and hands the
+* integrated output noise, the temperature and the corner's C1 and C2 to
+* scripts/noise_estimate.tcl through noise.txt, which folds, shapes and adds
+* the kT/C terms.
+
+* supply and bias current
+vsup vdd 0 dc {vdd} ac 1
+ibias vdd ibias dc 10u
+ribias vdd ibias 100meg
+
+xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
+xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
+
+* CMFB held in the amplifying phase, driven through standard-cell inverters
+vhigh high 0 {vdd}
+vlow low 0 0
+xinva cma low vdd 0 sg13g2_inv_1
+xinvb cmb high vdd 0 sg13g2_inv_1
+
+* readout configuration, as in the differential loop bench
+xc1p sump outp cap_cmim w=14.8u l=14.8u
+xc2p sump outp cap_cmim w=34.68u l=34.68u
+xc1n sumn outn cap_cmim w=14.8u l=14.8u
+xc2n sumn outn cap_cmim w=34.68u l=34.68u
+xwsump sump 0 cparasitic c=200f
+xwsumn sumn 0 cparasitic c=200f
+xcapp outp vsum cap_cmim w=34.68u l=34.68u
+xcapn outn vsum cap_cmim w=34.68u l=34.68u
+xnextp outp vsum cap_cmim w=14.8u l=14.8u
+xnextn outn vsum cap_cmim w=14.8u l=14.8u
+xwoutp outp 0 cparasitic c=100f
+xwoutn outn 0 cparasitic c=100f
+
+* DC operating point
+* Set through inductors that are open over the sweep. The servos are
+* behavioural sources, so they add no noise of their own.
+bservop servop 0 v = v(vsum) + 5 * (v(outp) - v(outn))
+bservon servon 0 v = v(vsum) - 5 * (v(outp) - v(outn))
+lservop servop sump 1e8
+lservon servon sumn 1e8
+bservocm servocm 0 v = v(vload) + 20 * ((v(outp) + v(outn)) / 2 - v(vocm))
+lservocm servocm xota.cmfb 1e8
+
+* corner values of C1 and C2 and the temperature for the script
+vmeasure1 measure1 0 dc 0 ac 1
+xmeasure1 measure1 0 cap_cmim w=14.8u l=14.8u
+vmeasure2 measure2 0 dc 0 ac 1
+xmeasure2 measure2 0 cap_cmim w=34.68u l=34.68u
+btemperature temperature 0 v = temper
+
+.nodeset v(outp)=0.5 v(outn)=0.5 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.37
+
+.control
+set num_threads=1
+op
+let temperature_c = v(temperature)
+echo "temperature_c $&temperature_c" > noise.txt
+
+ac lin 1 1e6 1e6
+let c1_f = mag(i(vmeasure1)) / (2 * pi * 1e6)
+let c2_f = mag(i(vmeasure2)) / (2 * pi * 1e6)
+echo "c1_f $&c1_f" >> noise.txt
+echo "c2_f $&c2_f" >> noise.txt
+
+* whole band of the readout-phase output noise, differential
+noise v(outp, outn) vsup dec 20 1e3 1e10
+let ota_noise_vrms = onoise_total
+echo "ota_noise_vrms $&ota_noise_vrms" >> noise.txt
+
+let ota_noise_uvrms = ota_noise_vrms * 1e6
+echo "note: ota_noise_uvrms is the readout-phase output noise from 1 kHz to 10 GHz before folding, an input to the estimate"
+print ota_noise_uvrms
+.endc
+.end

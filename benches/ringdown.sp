@@ -1,0 +1,43 @@
+Curlew-IF ring-down at a fixed damping code (reset code 16), logic held in reset
+.include benches/common/clocks.sp
+.include benches/common/supply.sp
+.include benches/common/next_section.sp
+.include ip/curlew_if.sp
+
+* The search logic holds the code while reset is low, so the bench drives the code
+* and the idle controls through the section's own logic-input buffers.
+.param code=16
+.param bit0={floor(code/1) - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)} bit3={floor(code/8) - 2*floor(code/16)}
+.param bit4={floor(code/16) - 2*floor(code/32)}
+vt0 lg_t0 0 {bit0*vdd}
+vt1 lg_t1 0 {bit1*vdd}
+vt2 lg_t2 0 {bit2*vdd}
+vt3 lg_t3 0 {bit3*vdd}
+vt4 lg_t4 0 {bit4*vdd}
+vidle lg_idle 0 0
+
+* five cycles of 10.7 MHz, then the input rests at its common mode
+.param tburst=0.2u fburst=10.7e6 aburst=0.2
+vcm cm 0 0.55
+vbp burst_p cm sin(0 {aburst/2} {fburst} {tburst})
+vbpx src_p burst_p sin(0 {-aburst/2} {fburst} {tburst+5/fburst})
+vbn burst_n cm sin(0 {-aburst/2} {fburst} {tburst})
+vbnx src_n burst_n sin(0 {aburst/2} {fburst} {tburst+5/fburst})
+rinp src_p inp 200
+rinn src_n inn 200
+
+xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
++ lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec curlew_if
+xnext vdd 0 outp outn xdut.track1 xdut.track2 xdut.track3 xdut.sample1 xdut.sample2 xdut.sample3
++ xdut.mute_short1 xdut.mute_short2 xdut.mute_short3 xdut.early next_section
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(phie) v(outp) v(outn) v(inp) v(inn)
+tran 0.5n 2.2u
+wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
+.endc
+.end

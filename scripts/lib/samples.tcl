@@ -1,0 +1,285 @@
+# Waveform reading, slot sampling and least-squares fits for the section's measurements
+
+package require Tcl 8.6
+package require math::linearalgebra
+
+namespace eval samples {}
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+# Returns a dict from vector name to list of values; every named vector must be there.
+proc samples::read_wrdata {path names} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds no data"
+    }
+
+    set header [string tolower [string trim [lindex $lines 0]]]
+    set columns {}
+    foreach name $names {
+        set column [lsearch -exact $header [string tolower $name]]
+        if {$column < 0} {
+            error "waveform file $path has no vector $name (header: $header)"
+        }
+        lappend columns $column
+    }
+
+    set width [llength $header]
+    set data [dict create]
+    foreach name $names { dict set data $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [string trim $line]
+        if {[llength $fields] != $width} {
+            error "line $number of $path has [llength $fields] fields, expected $width"
+        }
+        foreach name $names column $columns {
+            set value [lindex $fields $column]
+            if {![string is double -strict $value]} {
+                error "line $number of $path: '$value' is not a number"
+            }
+            dict lappend data $name $value
+        }
+    }
+    return $data
+}
+
+# Times at which a waveform crosses a level going down, by linear interpolation
+proc samples::falling_crossings {times values level} {
+    set crossings {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous_value >= $level && $value < $level} {
+            set share [expr {($previous_value - $level) / ($previous_value - $value)}]
+            lappend crossings [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $crossings
+}
+
+# Linear interpolation of a waveform at the given times (both in ascending order)
+proc samples::values_at {times values at_times} {
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach time $at_times {
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            error "sample time $time lies outside the waveform"
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+proc samples::difference {a b} {
+    set result {}
+    foreach x $a y $b { lappend result [expr {$x - $y}] }
+    return $result
+}
+
+# Keep the times that lie inside a window
+proc samples::window {times from to} {
+    set result {}
+    foreach time $times {
+        if {$time >= $from && $time <= $to} { lappend result $time }
+    }
+    return $result
+}
+
+# Least squares: rows of the design matrix and the observations
+proc samples::least_squares {rows observations} {
+    set columns [llength [lindex $rows 0]]
+    if {[llength $rows] < $columns} {
+        error "too few samples ([llength $rows]) for $columns unknowns"
+    }
+    set normal [math::linearalgebra::mkMatrix $columns $columns 0.0]
+    set right [math::linearalgebra::mkVector $columns 0.0]
+    foreach row $rows observation $observations {
+        for {set i 0} {$i < $columns} {incr i} {
+            set ri [lindex $row $i]
+            lset right $i [expr {[lindex $right $i] + $ri * $observation}]
+            for {set j 0} {$j < $columns} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $ri * [lindex $row $j]}]
+            }
+        }
+    }
+    return [math::linearalgebra::solveGauss $normal $right]
+}
+
+# Amplitude, phase and mean of a sinusoid of known frequency through samples
+proc samples::sine_fit {times values frequency} {
+    set rows {}
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    foreach time $times {
+        lappend rows [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0]
+    }
+    lassign [least_squares $rows $values] c s mean
+    return [dict create amplitude [expr {hypot($c, $s)}] phase [expr {atan2(-$s, $c)}] mean $mean]
+}
+
+# complex helpers, numbers as {re im}
+proc samples::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc samples::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc samples::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+# Roots of a monic polynomial z^n + p1 z^(n-1) + ... + pn (Durand-Kerner)
+proc samples::monic_roots {coefficients} {
+    set order [llength $coefficients]
+    set roots {}
+    for {set k 0} {$k < $order} {incr k} {
+        set angle [expr {0.4 + 2.0 * acos(-1) * $k / $order}]
+        lappend roots [list [expr {0.9 * cos($angle)}] [expr {0.9 * sin($angle)}]]
+    }
+    for {set iteration 0} {$iteration < 500} {incr iteration} {
+        set moved 0.0
+        for {set k 0} {$k < $order} {incr k} {
+            set z [lindex $roots $k]
+            set value {1.0 0.0}
+            foreach p $coefficients {
+                set value [cmul $value $z]
+                lset value 0 [expr {[lindex $value 0] + $p}]
+            }
+            set denominator {1.0 0.0}
+            for {set j 0} {$j < $order} {incr j} {
+                if {$j != $k} {
+                    set denominator [cmul $denominator [csub $z [lindex $roots $j]]]
+                }
+            }
+            set step [cdiv $value $denominator]
+            lset roots $k [csub $z $step]
+            set moved [expr {max($moved, hypot([lindex $step 0], [lindex $step 1]))}]
+        }
+        if {$moved < 1e-14} { break }
+    }
+    return $roots
+}
+
+# Fit v(m) = c1 v(m-1) + ... + c4 v(m-4) + d and return the poles' modes:
+# a list of {frequency q radius}, one for each pole in the upper half plane.
+proc samples::ringdown_modes {values sample_rate} {
+    if {[llength $values] < 16} {
+        error "too few ring-down samples ([llength $values])"
+    }
+    set rows {}
+    set observations {}
+    for {set m 4} {$m < [llength $values]} {incr m} {
+        lappend rows [list [lindex $values [expr {$m - 1}]] [lindex $values [expr {$m - 2}]] \
+            [lindex $values [expr {$m - 3}]] [lindex $values [expr {$m - 4}]] 1.0]
+        lappend observations [lindex $values $m]
+    }
+    lassign [least_squares $rows $observations] c1 c2 c3 c4
+    set poles [monic_roots [list [expr {-$c1}] [expr {-$c2}] [expr {-$c3}] [expr {-$c4}]]]
+
+    set modes {}
+    set pi [expr {acos(-1)}]
+    foreach pole $poles {
+        lassign $pole re im
+        if {$im <= 0.0} { continue }
+        set radius [expr {hypot($re, $im)}]
+        set angle [expr {atan2($im, $re)}]
+        if {$radius >= 1.0} {
+            set q Inf
+        } else {
+            set q [expr {$angle / (-2.0 * log($radius))}]
+        }
+        lappend modes [list [expr {$angle / (2.0 * $pi) * $sample_rate}] $q $radius]
+    }
+    return [lsort -real -index 0 $modes]
+}
+
+# Mean spacing of sample instants
+proc samples::rate {instants} {
+    if {[llength $instants] < 2} {
+        error "fewer than two sample instants"
+    }
+    expr {([llength $instants] - 1) / ([lindex $instants end] - [lindex $instants 0])}
+}
+
+# Steady amplitude of a tone that is still building up: the fit carries the tone, a mean,
+# and both resonances decaying with one time constant, which is chosen for the least residual.
+proc samples::settling_sine_fit {times values frequency rate} {
+    set pi [expr {acos(-1)}]
+    set omega [expr {2.0 * $pi * $frequency}]
+    set lower [expr {2.0 * $pi * $rate / 8.0}]
+    set start [lindex $times 0]
+
+    set best_residual Inf
+    set best {}
+    # time constants from 0.05 to 20 us on a log grid, then refined around the best
+    set low [expr {log(0.05e-6)}]
+    set high [expr {log(20e-6)}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set step [expr {($high - $low) / 24.0}]
+        for {set k 0} {$k <= 24} {incr k} {
+            set tau [expr {exp($low + $k * $step)}]
+            set rows {}
+            foreach time $times {
+                set decay [expr {exp(-($time - $start) / $tau)}]
+                lappend rows [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0 \
+                    [expr {$decay * cos($omega * $time)}] [expr {$decay * sin($omega * $time)}] \
+                    [expr {$decay * cos($lower * $time)}] [expr {$decay * sin($lower * $time)}]]
+            }
+            set fit [least_squares $rows $values]
+            set residual 0.0
+            foreach row $rows value $values {
+                set model 0.0
+                foreach x $row c $fit { set model [expr {$model + $x * $c}] }
+                set residual [expr {$residual + ($value - $model) ** 2}]
+            }
+            if {$residual < $best_residual} {
+                set best_residual $residual
+                set best [list $tau $fit]
+                set best_log [expr {$low + $k * $step}]
+            }
+        }
+        set low [expr {$best_log - 2.0 * $step}]
+        set high [expr {$best_log + 2.0 * $step}]
+    }
+    lassign $best tau fit
+    lassign $fit c s mean
+    return [dict create amplitude [expr {hypot($c, $s)}] phase [expr {atan2(-$s, $c)}] \
+        mean $mean tau $tau]
+}
+
+# Start of a window: two slots after a marker first rises through its mid-level, or
+# the given start if that is later
+proc samples::after_rise {times marker start rate} {
+    set middle [expr {([tcl::mathfunc::max {*}$marker] + [tcl::mathfunc::min {*}$marker]) / 2.0}]
+    set rises [falling_crossings $times [lmap value $marker {expr {-$value}}] [expr {-$middle}]]
+    if {[llength $rises] == 0 || $middle <= [tcl::mathfunc::min {*}$marker]} {
+        error "the marker never rises"
+    }
+    expr {max($start, [lindex $rises 0] + 2.0 / $rate)}
+}

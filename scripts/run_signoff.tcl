@@ -1,0 +1,27 @@
+#!/usr/bin/env tclsh
+# signoff run, whole, on each configuration in signoff/, then the pending list
+
+cd [file dirname [file dirname [file normalize [info script]]]]
+
+set configurations {}
+foreach path [lsort [glob -nocomplain signoff/*.toml]] {
+    if {![string match *.limits.toml $path]} { lappend configurations $path }
+}
+if {[llength $configurations] == 0} {
+    puts stderr "no configuration in signoff/"
+    exit 1
+}
+
+set failed 0
+foreach path $configurations {
+    puts "== signoff run $path"
+    if {[catch {exec signoff run $path >@stdout 2>@stderr}]} {
+        set failed 1
+    }
+}
+
+puts "== signoff/pending"
+set channel [open signoff/pending r]
+puts -nonewline [read $channel]
+close $channel
+exit $failed
