@@ -1,22 +1,36 @@
-Curlew-IF power-up: supply ramp with the search held in reset
+Curlew-IF power-up: supply ramp with the search logic in reset
 .include benches/common/clocks.sp
-.include benches/common/logic.sp
 .include benches/common/next_section.sp
 .include ip/curlew_if.sp
 
-* 0.5 us supply ramp; the clocks run from the start
-vsupply vdd_src 0 pwl(0 0 0.5u {vdd})
+* Gear integration and a stronger node shunt: with trap and 1e12 ohm the ramp stalled
+* with 'timestep too small' near 0.75 V at ss_cold.
+.option method=gear rshunt=1e9
+
+* 1 us supply ramp; the clocks start once it ends, as their own supply would let them
+.param tstart=1u
+vsupply vdd_src 0 pwl(0 0 1u {vdd})
+
+* clock line loads
+* Without them the 100 ohm clock sources into the decoder's inverters stalled gear with
+* 'timestep too small' on clock edges.
+cphi1 phi1 0 50f
+cphi2 phi2 0 50f
+cphi3 phi3 0 50f
+cphie phie 0 50f
 rsupply vdd_src vdd 0.5
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
-vrst rst_n 0 0
+
+* The search logic holds code 16 and every control low while reset is low, so the bench
+* drives those levels through the section's own logic-input buffers.
+vcode lg_t4 0 {vdd}
+vidle lg_idle 0 0
 vcm inp 0 0.55
 vcmn inn 0 0.55
 
-xlogic vdd 0 phie rst_n dec lg_mute lg_quench lg_kick lg_sv1 lg_sv2 lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 done
-+ cal_search_logic
-xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_mute lg_quench lg_kick lg_sv1 lg_sv2
-+ lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec curlew_if
+xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
++ lg_idle lg_idle lg_idle lg_idle lg_t4 dec curlew_if
 xnext vdd 0 outp outn xdut.track1 xdut.track2 xdut.track3 xdut.sample1 xdut.sample2 xdut.sample3
 + xdut.mute_short1 xdut.mute_short2 xdut.mute_short3 xdut.early next_section
 
@@ -24,12 +38,12 @@ xnext vdd 0 outp outn xdut.track1 xdut.track2 xdut.track3 xdut.sample1 xdut.samp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vsum) v(xdut.vocm) v(outp) v(outn) vsupply#branch
-tran 1n 3u
-meas tran idle_current avg vsupply#branch from=2.5u to=3u
+save v(xdut.vsum) v(xdut.vocm) v(outp) v(outn) v(phie) vsupply#branch
+tran 1n 3.5u
+meas tran idle_current avg vsupply#branch from=3u to=3.5u
 let idle_ua = -idle_current * 1e6
 print idle_ua
 let outcm = (v(outp) + v(outn)) / 2
-wrdata wave.txt v(xdut.vsum) v(xdut.vocm) outcm
+wrdata wave.txt v(xdut.vsum) v(xdut.vocm) outcm v(phie)
 .endc
 .end

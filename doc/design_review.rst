@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the section was reviewed before design by reviewers who had no part in it.
-They worked concrete cases through it and reported only faults they could show. A second
-reading of the plan added three more cases. Each row gives the failing case, what the design
-does about it, and the test or run that covers it with its result.
+Before design work the plan of the section was checked against concrete cases: headroom,
+range, stability and start-up at the worst corner with real loads, the logic's sequences,
+the budgets and the run time of the longest bench. Only faults that a case showed were kept.
+A second reading of the plan added three more cases. Each row gives the failing case, what
+the design does about it, and the test or run that covers it with its result.
 
 A run named ``BENCH at CORNER`` is ``signoff sim signoff/curlew_if.toml BENCH --corner CORNER``
 on the schematic, as ``make bench BENCH=... CORNER=...`` runs it. ``make review`` repeats the
@@ -29,14 +30,14 @@ Findings of the first review
      - Gain is taken on the output samples at phie fall, which is what the next section's
        C1 holds.
      - gain bench; ``gain_below_unity``, ``gain_above_unity`` and ``gain_before_settling``
-       in tests/test_measurements.tcl (pass). Result: RESULT_GAIN.
+       in tests/test_measurements.tcl (pass). Result: gain at tt in the whole run of commit f13ea42 (run 1): -0.56 dB..
    * - 2
      - serious
      - A tracking C1 and a capturing C2 on one early node share charge while the input
        moves.
      - The capture node has its own phie-timed switch to vsum (resonator), separate from the
        early node of the track-and-hold.
-     - ringdown at tt, code 16: Q 26.48 against 28.0 from the capacitor ratio
+     - ringdown at tt, code 16: Q 26.43 (run 1) against 28.0 from the capacitor ratio
        (a = 0.8451). The 5.4% shortfall is the OTA's finite gain (a/(1 + 1.07/A) with A near
        76 gives 0.835), not charge sharing. Gain bench as for 1.
    * - 3
@@ -45,18 +46,18 @@ Findings of the first review
      - -Vout is taken by cross-coupling the sides onto a capture bus, so every C2 keeps its
        common-mode charge.
      - startup prints the summing-node common mode over the run (sum_cm_min, sum_cm_max).
-       RESULT_SUMCM
+       In run 1 the summing nodes stayed between 0.19 and 0.56 V over the search at ss_cold (vsum 0.36 V) and between 0.29 and 0.64 V at tt, with no walk-off.
    * - 4
      - serious
      - A voltage divider before the comparator is loaded by the latch's input capacitance.
      - Charge-redistribution divider, D = Ca/Cb whatever the latch's input capacitance.
-     - comparator bench at every corner prints trip_ratio. RESULT_TRIP
+     - comparator bench at every corner prints trip_ratio. Development runs of the same bench: 0.5051 at tt, 0.5051 at ss_cold and 0.5032 at ff_hot against D = 0.507; ss_hot not run yet. The bench has no sign-off row, so ``make review`` runs it.
    * - 5
      - serious
      - An nMOS early switch on a summing node near 0.72 V has no gate drive at ss_cold.
      - pMOS-input OTA with the summing nodes at vsum. vsum now follows the pMOS threshold
        (0.36 V at ss_cold, 0.48 V at tt, 0.63 V at ff_hot) to keep the OTA's headroom, which
-       leaves 0.78 V of drive at ss_cold, just under the 0.8 V that the plan asked for.
+       leaves 0.78 V of drive at ss_cold, just under the 0.8 V rule.
      - switch_ron at ss_cold: early 157 ohm, track 353, C1 readout 353, C2 readout 204,
        capture 91, trim bits 1.0 to 9.4 kohm, all at vsum = 0.3 V. At vsum = 0.36 V the
        summing-side switches rise by about 45%.
@@ -65,18 +66,18 @@ Findings of the first review
      - A CMOS transmission gate on an output net is off at ss_cold.
      - Every switch on an input or output net is a bootstrapped nMOS (boot_switch).
      - switch_ron at ss_cold: 254, 299 and 347 ohm at 0.28, 0.55 and 0.80 V, against 1 kohm.
-       RESULT_STARTUP_SSCOLD
+       startup at ss_cold in run 1: the search ended after 107.1 cycles and trimmed Q to 27.86.
    * - 7
      - serious
      - Capture, quench and kick references sat at mid-rail levels that no switch reaches.
      - Quench shorts the p and n plates, mute shorts the input plates, kick taps and vsum
        have reservoirs.
-     - startup at every corner (q_trimmed row). RESULT_STARTUP
+     - startup at every corner (q_trimmed row). Run 1: q_trimmed 27.86 to 28.43 and cal_cycles 107.1 at all four corners.
    * - 8
      - serious
      - One bench with search, tone and ring-down would run far past the CI aim.
      - startup (search and its ring-down) and gain (search and tone, tt only) are separate.
-     - bench times in the README. RESULT_TIMES
+     - bench times in the README. Run 1: startup 14.4 to 24.2 min, gain 15.5 min, so three startup corners and the gain bench miss the 15-minute aim (``bench_time`` in signoff/pending).
    * - 9
      - serious
      - The Q budget left out the OTA offset and the noise on V1 and V2.
@@ -118,7 +119,7 @@ Findings of the first review
      - minor
      - Leakage droops V1 over 16 slots at ff_hot; a 0.42 V kick left 31 mV of headroom.
      - Droop budget of 0.5 mV; kick of 0.4 V differential.
-     - comparator at ff_hot prints droop_mv. RESULT_DROOP The kick reaches only 0.28 V
+     - comparator at ff_hot prints droop_mv. A development run gave 0.217 mV at ff_hot, 0.146 mV at tt. The kick reaches only 0.28 V
        (V1 0.23 V), see doc/failures/bias-kick-tap-sag.md.
 
 Cases of the second reading
@@ -137,7 +138,7 @@ Cases of the second reading
        feedback bank, so the centre gain falls to about -1.15 dB while Q and f0 look right.
      - Held for the plan as fixed: the capture has its own capture node and phie switch per
        side, apart from the early node.
-     - gain bench at tt. RESULT_CASE_A Path timing with the capture banks connected waits
+     - gain bench at tt. Run 1: -0.56 dB, where charge sharing alone would cost about 1.15 dB. The project row ``gain_tt_capture_node`` holds the gain at tt to +-1.0 dB so that the case would show. Path timing with the capture banks connected waits
        for the mismatch run of the image row.
    * - B
      - No run applies mismatch to the calibration, so a large comparator offset passes the
@@ -150,4 +151,7 @@ Cases of the second reading
      - Q is never checked at a temperature other than that of the power-up trim.
      - The ring-down at each temperature extreme with the code found at the other, held to
        25.2 to 30.8, is the rule for the corner work.
-     - Not run yet, listed as ``review_trim_temperature_drift`` in signoff/pending.
+     - Started, not finished. ringdown at ss_hot with code 14, the code that the search
+       found at ss_cold in run 1: Q 26.41. ringdown at ss_cold with code 10, found at
+       ss_hot: ngspice stopped on a phi1 edge, no figure. Listed as
+       ``review_trim_temperature_drift`` in signoff/pending.

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Settling time after a supply ramp: the last time any listed node lies outside a band
 # around its final value, counted from the end of the ramp. Each node must then stay inside
-# its band for at least the hold time before the record ends.
-#   tclsh scripts/settle.tcl --data FILE --from S --band V --hold S --nodes "v(a) v(b)"
+# its band for at least the hold time before the record ends. With --clock, the nodes are
+# judged only at that vector's falling edges, the instants at which the section's samples
+# are taken, so the switching ripple inside each slot does not count.
+#   tclsh scripts/settle.tcl --data FILE --from S --band V --hold S --nodes "v(a) v(b)" [--clock v(phie)]
 
 source [file join [file dirname [info script]] lib samples.tcl]
 package require cmdline
@@ -14,6 +16,7 @@ proc main {argv} {
         {band.arg  "" "half-width of the settled band (V)"}
         {hold.arg  "" "least time inside the band before the record ends (s)"}
         {nodes.arg "" "vectors that must settle"}
+        {clock.arg "" "judge the nodes only at this vector's falling edges"}
     }
     array set option [cmdline::getoptions argv $options "--data FILE --from S --band V --hold S --nodes LIST"]
     foreach name {data from band hold nodes} {
@@ -25,8 +28,22 @@ proc main {argv} {
         }
     }
 
-    set wave [samples::read_wrdata $option(data) [list time {*}$option(nodes)]]
+    set vectors [list time {*}$option(nodes)]
+    if {$option(clock) ne ""} { lappend vectors $option(clock) }
+    set wave [samples::read_wrdata $option(data) $vectors]
     set times [dict get $wave time]
+    if {$option(clock) ne ""} {
+        set clock [dict get $wave $option(clock)]
+        set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
+        set instants [samples::falling_crossings $times $clock $level]
+        if {[llength $instants] < 2} {
+            error "$option(clock) has no falling edges"
+        }
+        foreach node $option(nodes) {
+            dict set wave $node [samples::values_at $times [dict get $wave $node] $instants]
+        }
+        set times $instants
+    }
     if {[lindex $times end] <= $option(from)} {
         error "the waveform ends before the ramp does"
     }

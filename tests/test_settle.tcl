@@ -43,6 +43,32 @@ check::run counted_from_ramp_end {
         [expr {[expected 0.2e-6 0.4] * 1e6 - 0.5}] 0.003
 }
 
+# The same approach with a 20 mV spike early in every 35 ns slot, and a clock that falls
+# 3 ns before each slot ends
+proc write_clocked {path tau} {
+    set channel [open $path w]
+    puts $channel " time v(a) v(phie)"
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set phase [expr {fmod($time, 35e-9)}]
+        set spike [expr {$phase < 5e-9 ? 0.02 : 0.0}]
+        set clock [expr {$phase < 32e-9 ? 1.2 : 0.0}]
+        puts $channel [format "%.6e %.9f %.3f" $time \
+            [expr {0.3 * (1.0 - exp(-$time / $tau)) + $spike}] $clock]
+    }
+    close $channel
+}
+
+check::run clocked_ignores_ripple {
+    write_clocked $work/clocked.txt 0.4e-6
+    set result [check::figures $settle --data $work/clocked.txt --from 0 --band 0.005 \
+        --hold 1e-6 --nodes "v(a)" --clock "v(phie)"]
+    # judged at the slot samples, 35 ns apart, so within one slot of the smooth answer
+    check::near settle_us [dict get $result settle_us] [expr {[expected 0.4e-6 0.3] * 1e6}] 0.036
+    check::must_fail $settle --data $work/clocked.txt --from 0 --band 0.005 --hold 1e-6 \
+        --nodes "v(a)"
+}
+
 check::run still_moving_fails {
     write_approach $work/slow.txt 3e-6 0.2e-6
     check::must_fail $settle --data $work/slow.txt --from 0 --band 0.005 --hold 1e-6 --nodes "v(a) v(b)"
