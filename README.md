@@ -21,7 +21,7 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/curlew_if.toml BENCH --corner CORNER` or from the whole `signoff run signoff/curlew_if.toml` named in the last column. The model is not built yet, so no figure comes from it. A whole-circuit figure uses method trap at reltol 1e-3 (see doc/failures/section-bench-run-time.md); the ring-down bench at tt read Q 1% higher at reltol 1e-3 than at 1e-4 in a development run.
 
-"Run 1" is the whole `signoff run signoff/curlew_if.toml` of commit f13ea42 with eight runs at once on 8 cores. In that run the post commands of the startup and gain benches failed on unquoted arguments, so the q, gain and code figures marked (w) were computed by the same scripts (scripts/ringdown.tcl, scripts/gain.tcl) on that run's wave files, with the arguments that the configuration now gives them. Every other figure is as run 1 printed it. (w2): ngspice stopped with 'timestep too small' on a phi1 edge, so the run gave no figure (doc/failures/powerup-bench-timestep.md).
+"Run 1" is the whole `signoff run signoff/curlew_if.toml` of commit f13ea42 with eight runs at once on 8 cores. In that run the post commands of the startup and gain benches failed on unquoted arguments, so the q, gain and code figures marked (w) were computed by the same scripts (scripts/ringdown.tcl, scripts/gain.tcl) on that run's wave files, with the arguments that the configuration now gives them. Every other figure is as run 1 printed it. The clean-clone CI run of commit 55dcbb6 (`.ci/run`, whole `signoff run` on 8 cores, 27 minutes) printed every figure of the table through the benches' own post commands, with the same values, and ended SIGNOFF OPEN with every failing row on the pending list. (w2): ngspice stopped with 'timestep too small' on a phi1 edge, so the run gave no figure (doc/failures/powerup-bench-timestep.md).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 
 The gain loss of 0.56 dB at tt and the untrimmed Q of 25.6 to 26.9 against 28 both come from the OTA's DC gain of 37 to 47 dB, below its 50 dB budget (doc/failures/ota-dc-gain.md). The search takes the Q loss out; the gain loss stays.
 
-Bench times in run 1, each with seven other runs on the machine: startup 16.1 min at tt, 14.4 at ss_cold, 24.2 at ss_hot and 15.1 at ff_hot; gain 15.5 min at tt; ringdown 5.8 to 6.8 min; powerup about 7 min. Startup at tt, ss_hot and ff_hot and gain at tt miss the 15-minute aim, and the whole run took 24 minutes of simulation.
+Bench times in run 1, each with seven other runs on the machine: startup 16.1 min at tt, 14.4 at ss_cold, 24.2 at ss_hot and 15.1 at ff_hot; gain 15.5 min at tt; ringdown 5.8 to 6.8 min; powerup about 7 min. In the CI run startup took 16.1 to 24.6 min and gain 16.8 min. Startup at tt, ss_hot and ff_hot and gain at tt miss the 15-minute aim, and the whole run took 24 to 25 minutes of simulation.
 
 
 ## Running
