@@ -12,8 +12,7 @@ Curlew-IF power-up: supply ramp with the search logic in reset
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
 
 * clock line loads
-* Without them the 100 ohm clock sources into the decoder's inverters stalled gear with
-* 'timestep too small' on clock edges.
+* Added against 'timestep too small' on phi1 edges; the stall remains at ss_cold and ss_hot.
 cphi1 phi1 0 50f
 cphi2 phi2 0 50f
 cphi3 phi3 0 50f
