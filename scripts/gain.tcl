@@ -28,15 +28,7 @@ proc main {argv} {
     if {$option(after) ne ""} { lappend vectors $option(after) }
     set wave [samples::read_wrdata $option(data) $vectors]
     set times [dict get $wave time]
-    set clock [dict get $wave v(phie)]
-    set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
-    set all_instants [samples::falling_crossings $times $clock $level]
-    set rate [samples::rate $all_instants]
-    set from $option(from)
-    if {$option(after) ne ""} {
-        set from [samples::after_rise $times [dict get $wave $option(after)] $from $rate]
-    }
-    set instants [samples::window $all_instants $from $option(to)]
+    lassign [samples::slot_instants $wave $option(from) $option(to) $option(after)] instants rate
     if {[llength $instants] < 12} {
         error "only [llength $instants] samples in the window"
     }

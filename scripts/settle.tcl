@@ -33,9 +33,7 @@ proc main {argv} {
     set wave [samples::read_wrdata $option(data) $vectors]
     set times [dict get $wave time]
     if {$option(clock) ne ""} {
-        set clock [dict get $wave $option(clock)]
-        set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
-        set instants [samples::falling_crossings $times $clock $level]
+        set instants [samples::clock_falls $times [dict get $wave $option(clock)]]
         if {[llength $instants] < 2} {
             error "$option(clock) has no falling edges"
         }

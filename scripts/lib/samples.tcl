@@ -65,6 +65,12 @@ proc samples::falling_crossings {times values level} {
     return $crossings
 }
 
+# Falling edges of a clock through the middle of its swing
+proc samples::clock_falls {times clock} {
+    set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
+    falling_crossings $times $clock $level
+}
+
 # Linear interpolation of a waveform at the given times (both in ascending order)
 proc samples::values_at {times values at_times} {
     set result {}
@@ -282,4 +288,17 @@ proc samples::after_rise {times marker start rate} {
         error "the marker never rises"
     }
     expr {max($start, [lindex $rises 0] + 2.0 / $rate)}
+}
+
+# Sample instants of a slot waveform: the falls of v(phie) from..to, the window opening two
+# slots after the marker vector's first rise where one is named. Returns the instants and
+# the sample rate of the whole record.
+proc samples::slot_instants {wave from to marker} {
+    set times [dict get $wave time]
+    set all_instants [clock_falls $times [dict get $wave v(phie)]]
+    set rate [rate $all_instants]
+    if {$marker ne ""} {
+        set from [after_rise $times [dict get $wave $marker] $from $rate]
+    }
+    list [window $all_instants $from $to] $rate
 }
