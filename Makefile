@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 
-.PHONY: all rtl test startup bench signoff ci review clean
+.PHONY: all rtl test startup bench signoff ci review crossings mismatch clean
 
 all: rtl test
 
@@ -28,6 +28,13 @@ ci: test signoff
 # design-review runs outside sign-off; results go in doc/design_review.rst
 review: rtl
 	tclsh scripts/review.tcl
+
+# corner crossings and the whole section under mismatch, outside CI
+crossings: rtl
+	tclsh scripts/sweep.tcl crossings
+
+mismatch: rtl
+	tclsh scripts/sweep.tcl mismatch
 
 clean:
 	tclsh scripts/clean.tcl

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Centre gain on the samples at phie fall: steady output sine amplitude over input sine
-# amplitude. The output may still be building up; its decaying part is fitted and left out.
+# amplitude. The output may still be building up; its build-up at the section's own
+# resonances is fitted and left out.
 #   tclsh scripts/gain.tcl --data FILE --from SECONDS --to SECONDS --frequency HZ [--after VECTOR]
 # With --after, the window opens two slots after VECTOR first rises, if that is later.
 
@@ -39,7 +40,7 @@ proc main {argv} {
             [samples::values_at $times [dict get $wave v(${side}n)] $instants]]
     }
     set fit(in) [samples::sine_fit $instants $values(in) $option(frequency)]
-    set fit(out) [samples::settling_sine_fit $instants $values(out) $option(frequency) $rate]
+    set fit(out) [samples::resonant_sine_fit $instants $values(out) $option(frequency) $rate]
     set input [dict get $fit(in) amplitude]
     if {$input <= 0.0} {
         error "no input tone in the window"

@@ -122,6 +122,50 @@ check::run gain_before_settling {
     check::near gain_settling_us [dict get $result gain_settling_us] 0.83 0.02
 }
 
+# The section's own recursion y(m) = -a y(m-4) + b x(m-1), ringing from an earlier state,
+# with the tone switched on at 0.3 us. Its steady gain at any frequency is
+# b / |1 + a exp(-j4wT)|, and both resonances build up.
+proc recursion_samples {a b frequency count} {
+    global slot pi
+    set y {0.05 -0.12 0.08 0.10}
+    for {set m 4} {$m < $count} {incr m} {
+        set previous [expr {($m) * $slot - 3.0e-9}]
+        set x [expr {$previous < 0.3e-6 ? 0.0 : [tone 0.1 $frequency 0.7 $previous]}]
+        lappend y [expr {-$a * [lindex $y [expr {$m - 4}]] + $b * $x}]
+    }
+    return $y
+}
+
+proc recursion_gain_db {a b frequency} {
+    global slot pi
+    set angle [expr {-4.0 * 2.0 * $pi * $frequency * $slot}]
+    expr {20.0 * log10($b / hypot(1.0 + $a * cos($angle), $a * sin($angle)))}
+}
+
+proc listed {values n} { lindex $values $n }
+proc switched_tone {amplitude frequency phase time} {
+    expr {$time < 0.3e-6 ? 0.0 : [tone $amplitude $frequency $phase $time]}
+}
+
+foreach {name frequency b_share} {
+    gain_recursion_centre 10.6988e6 0.8
+    gain_recursion_below_centre 10.62e6 1.0
+    gain_recursion_above_centre 10.80e6 1.25
+} {
+    check::run $name {
+        set a 0.8451
+        set b [expr {$b_share * (1.0 - $a)}]
+        set samples [recursion_samples $a $b $frequency 60]
+        write_slots $work/$name.txt 60 [list listed $samples] {constant -0.3} \
+            [list switched_tone 0.1 $frequency 0.7]
+        set result [check::figures $gain --data $work/$name.txt --from 0.37e-6 --to 1.42e-6 \
+            --frequency $frequency]
+        check::near gain_db [dict get $result gain_db] [recursion_gain_db $a $b $frequency] 0.02
+        check::near gain_settling_us [dict get $result gain_settling_us] \
+            [expr {-4.0 * $slot / log($a) * 1e6}] 0.01
+    }
+}
+
 # A marker that rises at 1.5 us opens the window; before it the output rings with another a
 proc marked_modes {n} {
     global slot

@@ -111,8 +111,9 @@ proc samples::window {times from to} {
     return $result
 }
 
-# Least squares: rows of the design matrix and the observations
-proc samples::least_squares {rows observations} {
+# Least squares: rows of the design matrix and the observations. A ridge, as a share of the
+# normal matrix's mean diagonal, keeps a rank-deficient fit solvable.
+proc samples::least_squares {rows observations {ridge 0.0}} {
     set columns [llength [lindex $rows 0]]
     if {[llength $rows] < $columns} {
         error "too few samples ([llength $rows]) for $columns unknowns"
@@ -126,6 +127,13 @@ proc samples::least_squares {rows observations} {
             for {set j 0} {$j < $columns} {incr j} {
                 lset normal $i $j [expr {[lindex $normal $i $j] + $ri * [lindex $row $j]}]
             }
+        }
+    }
+    if {$ridge > 0.0} {
+        set trace 0.0
+        for {set i 0} {$i < $columns} {incr i} { set trace [expr {$trace + [lindex $normal $i $i]}] }
+        for {set i 0} {$i < $columns} {incr i} {
+            lset normal $i $i [expr {[lindex $normal $i $i] + $ridge * $trace / $columns}]
         }
     }
     return [math::linearalgebra::solveGauss $normal $right]
@@ -233,50 +241,53 @@ proc samples::rate {instants} {
     expr {([llength $instants] - 1) / ([lindex $instants end] - [lindex $instants 0])}
 }
 
-# Steady amplitude of a tone that is still building up: the fit carries the tone, a mean,
-# and both resonances decaying with one time constant, which is chosen for the least residual.
-proc samples::settling_sine_fit {times values frequency rate} {
+# Steady response to a tone that may still be building up. The section's samples obey a
+# fourth-order recursion driven by the tone, so the fit is
+#   v(m) = c1 v(m-1) + ... + c4 v(m-4) + p cos(w t_m) + q sin(w t_m) + d
+# and the steady amplitude is |p - jq| / |1 - sum ck exp(-jwkT)|. Its transient rings at the
+# section's own poles, whatever the tone's frequency. A settled record leaves the lags
+# collinear with the tone, so a small ridge picks the least-norm fit, which gives the same
+# steady response.
+proc samples::resonant_sine_fit {times values frequency rate} {
+    if {[llength $values] < 16} {
+        error "too few samples ([llength $values]) for the build-up fit"
+    }
     set pi [expr {acos(-1)}]
     set omega [expr {2.0 * $pi * $frequency}]
-    set lower [expr {2.0 * $pi * $rate / 8.0}]
-    set start [lindex $times 0]
-
-    set best_residual Inf
-    set best {}
-    # time constants from 0.05 to 20 us on a log grid, then refined around the best
-    set low [expr {log(0.05e-6)}]
-    set high [expr {log(20e-6)}]
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set step [expr {($high - $low) / 24.0}]
-        for {set k 0} {$k <= 24} {incr k} {
-            set tau [expr {exp($low + $k * $step)}]
-            set rows {}
-            foreach time $times {
-                set decay [expr {exp(-($time - $start) / $tau)}]
-                lappend rows [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0 \
-                    [expr {$decay * cos($omega * $time)}] [expr {$decay * sin($omega * $time)}] \
-                    [expr {$decay * cos($lower * $time)}] [expr {$decay * sin($lower * $time)}]]
-            }
-            set fit [least_squares $rows $values]
-            set residual 0.0
-            foreach row $rows value $values {
-                set model 0.0
-                foreach x $row c $fit { set model [expr {$model + $x * $c}] }
-                set residual [expr {$residual + ($value - $model) ** 2}]
-            }
-            if {$residual < $best_residual} {
-                set best_residual $residual
-                set best [list $tau $fit]
-                set best_log [expr {$low + $k * $step}]
-            }
-        }
-        set low [expr {$best_log - 2.0 * $step}]
-        set high [expr {$best_log + 2.0 * $step}]
+    set rows {}
+    set observations {}
+    for {set m 4} {$m < [llength $values]} {incr m} {
+        set time [lindex $times $m]
+        lappend rows [list [lindex $values [expr {$m - 1}]] [lindex $values [expr {$m - 2}]] \
+            [lindex $values [expr {$m - 3}]] [lindex $values [expr {$m - 4}]] \
+            [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0]
+        lappend observations [lindex $values $m]
     }
-    lassign $best tau fit
-    lassign $fit c s mean
-    return [dict create amplitude [expr {hypot($c, $s)}] phase [expr {atan2(-$s, $c)}] \
-        mean $mean tau $tau]
+    lassign [least_squares $rows $observations 1e-10] c1 c2 c3 c4 p q
+
+    # denominator at the tone, one sample period apart per lag
+    set step [expr {$omega / $rate}]
+    set denominator {1.0 0.0}
+    foreach c [list $c1 $c2 $c3 $c4] k {1 2 3 4} {
+        set denominator [csub $denominator \
+            [list [expr {$c * cos($k * $step)}] [expr {-$c * sin($k * $step)}]]]
+    }
+    set response [cdiv [list $p [expr {-$q}]] $denominator]
+    lassign $response re im
+
+    # time constant of the pole nearest 3fs/8
+    set tau Inf
+    set nearest Inf
+    foreach pole [monic_roots [list [expr {-$c1}] [expr {-$c2}] [expr {-$c3}] [expr {-$c4}]]] {
+        lassign $pole pole_re pole_im
+        set distance [expr {abs(atan2($pole_im, $pole_re) - 0.75 * $pi)}]
+        set radius [expr {hypot($pole_re, $pole_im)}]
+        if {$distance < $nearest && $radius < 1.0 && $radius > 0.0} {
+            set nearest $distance
+            set tau [expr {-1.0 / ($rate * log($radius))}]
+        }
+    }
+    return [dict create amplitude [expr {hypot($re, $im)}] phase [expr {atan2($im, $re)}] tau $tau]
 }
 
 # Start of a window: two slots after a marker first rises through its mid-level, or
