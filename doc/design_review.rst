@@ -155,3 +155,46 @@ Cases of the second reading
        found at ss_cold in run 1: Q 26.41. ringdown at ss_cold with code 10, found at
        ss_hot: ngspice stopped on a phi1 edge, no figure. Listed as
        ``review_trim_temperature_drift`` in signoff/pending.
+
+Findings on the first cut
+-------------------------
+
+The first cut (the section at commit 7f5e0aa) was read again with its netlists, benches,
+measurement scripts, pending list and the waveforms of a clean-clone CI run. Each row below
+is a repair, with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with result
+   * - 23
+     - minor
+     - Row 2 explained the Q shortfall at code 16 with the 125 C gain. With the loop gain of
+       tt itself about 1.2% of Q is left over.
+     - Looked for, not removed. The kit's own cap_cmim model gives C1 = 332.07 fF at code 16
+       and C2 = 1.8117 pF at tt, so a = 0.84510 and Q = 28.000 from the ratio alone. With
+       the loop gain of dmloop at tt (41.97 dB, so a loss of 0.80% a pass) the expected Q is
+       26.74. ringdown at tt with the early and capture wire loads removed (a scratch copy of
+       commit f27bad1) gave 26.455 against 26.43 with them, so those loads explain 0.1%.
+       The residual is 1.1% of Q. The OTA's gain at the section's real operating point and
+       over the signal swing is the remaining suspect, and the higher-gain OTA shrinks it.
+     - AC run of C1 and C2 on the kit model at tt; ringdown at tt, code 16, on the scratch
+       copy (5.3 min). The residual on the current OTA is in the README's results.
+   * - 24
+     - minor
+     - The gain fit modelled the tone's build-up at the tone's own frequency with one time
+       constant, which is right only at the centre.
+     - scripts/gain.tcl now fits the samples with the section's own fourth-order recursion
+       driven by the tone, v(m) = c1 v(m-1) + ... + c4 v(m-4) + p cos(w t) + q sin(w t) + d,
+       and takes the steady response at the tone from it, so the build-up rings at the
+       section's poles whatever the tone's frequency.
+     - ``gain_recursion_centre``, ``gain_recursion_below_centre`` and
+       ``gain_recursion_above_centre`` in tests/test_measurements.tcl run the ideal
+       recursion from a ringing start with the tone switched on at 0.3 us, at 10.699, 10.62
+       and 10.80 MHz, over the bench's 1.05 us window (pass, within 0.02 dB). The old fit
+       read 1.0 dB low at 10.62 MHz and 2.3 dB high at 10.80 MHz on the same cases.

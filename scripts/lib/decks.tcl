@@ -135,9 +135,11 @@ proc decks::run {folder deck} {
     set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
     cd $here
     set log [read_file [file join $folder ngspice.log]]
+    if {[catch {check_log $log} message]} {
+        error "$message, in $folder"
+    }
     if {$status} {
         error "ngspice failed in $folder: [lindex [split [string trim $log] \n] end]"
     }
-    check_log $log
     return $log
 }
