@@ -2,9 +2,9 @@
 
 * ngspice has no periodic noise analysis, so the figure is an estimate. This
 * deck runs .noise on the OTA in its readout configuration and hands the
-* integrated output noise, the temperature and the corner's C1 and C2 to
+* integrated output noise, the temperature and the corner's C1 parts and C2 to
 * scripts/noise_estimate.tcl through noise.txt, which folds, shapes and adds
-* the kT/C terms.
+* the kT/C terms at the trim code of the corner.
 
 * supply and bias current
 vsup vdd 0 dc {vdd} ac 1
@@ -20,15 +20,24 @@ vlow low 0 0
 xinva cma low vdd 0 sg13g2_inv_1
 xinvb cmb high vdd 0 sg13g2_inv_1
 
-* readout configuration, as in the differential loop bench
-xc1p sump outp cap_cmim w=14.8u l=14.8u
-xc2p sump outp cap_cmim w=34.68u l=34.68u
-xc1n sumn outn cap_cmim w=14.8u l=14.8u
-xc2n sumn outn cap_cmim w=34.68u l=34.68u
+* readout configuration, C1 with its trim array at code 12 and C2
+* The search ends at codes 10 to 14, which move the feedback factor by under 0.5%.
+.param code=12
+vt0 t0 0 {vdd*(code - 2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 t4 0 {vdd*floor(code/16)}
+xc1p sump outp cap_cmim w=12.355u l=12.355u
+xtrimp outp sump t0 t1 t2 t3 t4 0 trim_array
+xc2p sump outp cap_cmim w=34.7u l=34.7u
+xc1n sumn outn cap_cmim w=12.355u l=12.355u
+xtrimn outn sumn t0 t1 t2 t3 t4 0 trim_array
+xc2n sumn outn cap_cmim w=34.7u l=34.7u
 xwsump sump 0 cparasitic c=200f
 xwsumn sumn 0 cparasitic c=200f
-xcapp outp vsum cap_cmim w=34.68u l=34.68u
-xcapn outn vsum cap_cmim w=34.68u l=34.68u
+xcapp outp vsum cap_cmim w=34.7u l=34.7u
+xcapn outn vsum cap_cmim w=34.7u l=34.7u
 xnextp outp vsum cap_cmim w=14.8u l=14.8u
 xnextn outn vsum cap_cmim w=14.8u l=14.8u
 xwoutp outp 0 cparasitic c=100f
@@ -44,11 +53,13 @@ lservon servon sumn 1e8
 bservocm servocm 0 v = v(vload) + 20 * ((v(outp) + v(outn)) / 2 - v(vocm))
 lservocm servocm xota.cmfb 1e8
 
-* corner values of C1 and C2 and the temperature for the script
+* corner values of the C1 parts and C2 and the temperature for the script
 vmeasure1 measure1 0 dc 0 ac 1
-xmeasure1 measure1 0 cap_cmim w=14.8u l=14.8u
+xmeasure1 measure1 0 cap_cmim w=12.355u l=12.355u
+vmeasureu measureu 0 dc 0 ac 1
+xmeasureu measureu 0 cap_cmim w=2u l=2u
 vmeasure2 measure2 0 dc 0 ac 1
-xmeasure2 measure2 0 cap_cmim w=34.68u l=34.68u
+xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 btemperature temperature 0 v = temper
 
 .nodeset v(outp)=0.5 v(outn)=0.5 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.37
@@ -60,9 +71,11 @@ let temperature_c = v(temperature)
 echo "temperature_c $&temperature_c" > noise.txt
 
 ac lin 1 1e6 1e6
-let c1_f = mag(i(vmeasure1)) / (2 * pi * 1e6)
+let c1_fixed_f = mag(i(vmeasure1)) / (2 * pi * 1e6)
+let c1_unit_f = mag(i(vmeasureu)) / (2 * pi * 1e6)
 let c2_f = mag(i(vmeasure2)) / (2 * pi * 1e6)
-echo "c1_f $&c1_f" >> noise.txt
+echo "c1_fixed_f $&c1_fixed_f" >> noise.txt
+echo "c1_unit_f $&c1_unit_f" >> noise.txt
 echo "c2_f $&c2_f" >> noise.txt
 
 * whole band of the readout-phase output noise, differential

@@ -1,38 +1,58 @@
-switch on-resistance at each node voltage, and bootstrap gate stress
-vsup vdd 0 {vdd}
+switch on-resistance at the bias block's node voltages, settling time constants and bootstrap gate stress
 
-* summing-side nMOS, 10 mV across, source at vsum
-* Each copy has the size of the switch it stands for in ip/th3.sp, ip/resonator.sp and ip/trim_array.sp.
-.param vsum_level=0.3
-vsum vsum 0 {vsum_level}
-vearly early 0 {vsum_level+0.01}
-xearly early vdd vsum 0 sg13_lv_nmos w=10u l=0.13u
-vtrack track 0 {vsum_level+0.01}
-xtrack track vdd vsum 0 sg13_lv_nmos w=5u l=0.13u
-vc1read c1read 0 {vsum_level+0.01}
-xc1read c1read vdd vsum 0 sg13_lv_nmos w=5u l=0.13u
-vc2read c2read 0 {vsum_level+0.01}
-xc2read c2read vdd vsum 0 sg13_lv_nmos w=8u l=0.13u
-vc2cap c2cap 0 {vsum_level+0.01}
-xc2cap c2cap vdd vsum 0 sg13_lv_nmos w=8u l=0.13u
-vcapture capture 0 {vsum_level+0.01}
-xcapture capture vdd vsum 0 sg13_lv_nmos w=16u l=0.13u
-vtrimlsb trimlsb 0 {vsum_level+0.01}
-xtrimlsb trimlsb vdd vsum 0 sg13_lv_nmos w=0.3u l=0.13u
-vtrimmsb trimmsb 0 {vsum_level+0.01}
-xtrimmsb trimmsb vdd vsum 0 sg13_lv_nmos w=2u l=0.13u
+* supply and bias
+vsup vdd 0 {vdd}
+ibias vdd ibias dc 10u
+ribias vdd ibias 100meg
+xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
+
+* summing-side nMOS, source at vsum, 10 mV across
+* Each copy has the size of the switch it stands for in ip/th3.sp, ip/resonator.sp and
+* ip/trim_array.sp. The buffers copy vsum so the test currents do not load the bias block.
+esource sumcopy 0 vsum 0 1
+edrain sumplus 0 vsum 0 1
+vearly early sumplus 0.01
+xearly early vdd sumcopy 0 sg13_lv_nmos w=10u l=0.13u
+vtrack track sumplus 0.01
+xtrack track vdd sumcopy 0 sg13_lv_nmos w=5u l=0.13u
+vc1read c1read sumplus 0.01
+xc1read c1read vdd sumcopy 0 sg13_lv_nmos w=5u l=0.13u
+vc2read c2read sumplus 0.01
+xc2read c2read vdd sumcopy 0 sg13_lv_nmos w=8u l=0.13u
+vselect select sumplus 0.01
+xselect select vdd sumcopy 0 sg13_lv_nmos w=8u l=0.13u
+vcapture capture sumplus 0.01
+xcapture capture vdd sumcopy 0 sg13_lv_nmos w=16u l=0.13u
+vtrim0 trim0 sumplus 0.01
+xtrim0 trim0 vdd sumcopy 0 sg13_lv_nmos w=0.3u l=0.13u
+vtrim1 trim1 sumplus 0.01
+xtrim1 trim1 vdd sumcopy 0 sg13_lv_nmos w=0.3u l=0.13u
+vtrim2 trim2 sumplus 0.01
+xtrim2 trim2 vdd sumcopy 0 sg13_lv_nmos w=0.5u l=0.13u
+vtrim3 trim3 sumplus 0.01
+xtrim3 trim3 vdd sumcopy 0 sg13_lv_nmos w=1u l=0.13u
+vtrim4 trim4 sumplus 0.01
+xtrim4 trim4 vdd sumcopy 0 sg13_lv_nmos w=2u l=0.13u
+
+* capacitors at the corner, read by a 1 MHz AC current
+vmeasure1 measure1 0 dc 0 ac 1
+xmeasure1 measure1 0 cap_cmim w=12.355u l=12.355u
+vmeasureu measureu 0 dc 0 ac 1
+xmeasureu measureu 0 cap_cmim w=2u l=2u
+vmeasure2 measure2 0 dc 0 ac 1
+xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 
 * enable, one slot high
 ven en_src 0 pulse(0 {vdd} 2n 0.2n 0.2n 33n 70.1n)
 ren en_src en 100
 
-* bootstrapped switches across the signal range, 10 mV across
-* The mute and quench shorts use the same switch at 0.55 V, so ron_boot_0p55 covers them.
+* bootstrapped switches at the ends of the output range and at vocm, 10 mV across
+* The mute and quench shorts use the same switch near vocm, so ron_boot_vocm covers them.
 va1 a1 0 0.28
 vb1 b1 0 0.27
 xboot1 vdd 0 a1 b1 en boot_switch
-va2 a2 0 0.55
-vb2 b2 0 0.54
+eboot2 a2 0 vocm 0 1
+vb2 a2 b2 0.01
 xboot2 vdd 0 a2 b2 en boot_switch
 va3 a3 0 0.80
 vb3 b3 0 0.79
@@ -46,32 +66,80 @@ xhold held 0 cap_cmim w=14.8u l=14.8u
 
 .control
 set num_threads=1
-save vearly#branch vtrack#branch vc1read#branch vc2read#branch vc2cap#branch vcapture#branch
-+ vtrimlsb#branch vtrimmsb#branch vb1#branch vb2#branch vb3#branch
-+ vdd en sig held xstress.enb xstress.gate xstress.top xstress.bot xstress.ctl xstress.mid
-tran 20p 280n
 
-* summing side, from the operating point
-let ron_early = 0.01/abs(i(vearly)[0])
-let ron_track = 0.01/abs(i(vtrack)[0])
-let ron_c1_read = 0.01/abs(i(vc1read)[0])
-let ron_c2_read = 0.01/abs(i(vc2read)[0])
-let ron_c2_capture = 0.01/abs(i(vc2cap)[0])
-let ron_capture = 0.01/abs(i(vcapture)[0])
-let ron_trim_lsb = 0.01/abs(i(vtrimlsb)[0])
-let ron_trim_msb = 0.01/abs(i(vtrimmsb)[0])
-print ron_early ron_track ron_c1_read ron_c2_read ron_c2_capture ron_capture ron_trim_lsb ron_trim_msb
+* node voltages and capacitors
+op
+let vsum_v = v(vsum)
+let vocm_v = v(vocm)
+let ron_early = 0.01/abs(i(vearly))
+let ron_track = 0.01/abs(i(vtrack))
+let ron_c1_read = 0.01/abs(i(vc1read))
+let ron_c2_read = 0.01/abs(i(vc2read))
+let ron_select = 0.01/abs(i(vselect))
+let ron_capture = 0.01/abs(i(vcapture))
+let ron_trim0 = 0.01/abs(i(vtrim0))
+let ron_trim1 = 0.01/abs(i(vtrim1))
+let ron_trim2 = 0.01/abs(i(vtrim2))
+let ron_trim3 = 0.01/abs(i(vtrim3))
+let ron_trim4 = 0.01/abs(i(vtrim4))
+print vsum_v vocm_v
+print ron_early ron_track ron_c1_read ron_c2_read ron_select ron_capture
+print ron_trim0 ron_trim1 ron_trim2 ron_trim3 ron_trim4
+
+ac lin 1 1e6 1e6
+let c1_fixed = mag(i(vmeasure1)) / (2 * pi * 1e6)
+let c_unit = mag(i(vmeasureu)) / (2 * pi * 1e6)
+let c2 = mag(i(vmeasure2)) / (2 * pi * 1e6)
 
 * bootstrapped, 30 ns into the on time
-meas tran i_boot_0p28 find i(vb1) at=32n
-meas tran i_boot_0p55 find i(vb2) at=32n
-meas tran i_boot_0p80 find i(vb3) at=32n
-let ron_boot_0p28 = 0.01/abs(i_boot_0p28)
-let ron_boot_0p55 = 0.01/abs(i_boot_0p55)
-let ron_boot_0p80 = 0.01/abs(i_boot_0p80)
-let ron_boot_max = (ron_boot_0p28 + ron_boot_0p55 + abs(ron_boot_0p28 - ron_boot_0p55))/2
-let ron_boot_max = (ron_boot_max + ron_boot_0p80 + abs(ron_boot_max - ron_boot_0p80))/2
-print ron_boot_0p28 ron_boot_0p55 ron_boot_0p80
+save vb1#branch vb2#branch vb3#branch
++ vdd en sig held xstress.enb xstress.gate xstress.top xstress.bot xstress.ctl xstress.mid
+tran 20p 280n
+meas tran i_boot_low find i(vb1) at=32n
+meas tran i_boot_vocm find i(vb2) at=32n
+meas tran i_boot_high find i(vb3) at=32n
+let ron_boot_low = 0.01/abs(i_boot_low)
+let ron_boot_vocm = 0.01/abs(i_boot_vocm)
+let ron_boot_high = 0.01/abs(i_boot_high)
+let ron_boot_max = (ron_boot_low + ron_boot_vocm + abs(ron_boot_low - ron_boot_vocm))/2
+let ron_boot_max = (ron_boot_max + ron_boot_high + abs(ron_boot_max - ron_boot_high))/2
+print ron_boot_low ron_boot_vocm ron_boot_high ron_boot_max
+
+* settling time constants
+* Tracking and capture end at the phie fall, 31.2 ns into the slot, and a readout
+* lasts the 33.8 ns phase. Settling to 0.3% takes ln(1/0.003) = 5.81 time constants,
+* so the budgets are 5.37 ns and 5.82 ns. Each path is taken with the largest
+* bootstrapped Ron, its own switches in series and C1 at code 31, and a trim bit with
+* its own switch against its units. The readout figures leave out the OTA, whose own
+* settling is judged by the whole-circuit benches.
+let c1_max = ac1.c1_fixed + 31 * ac1.c_unit
+let tau_budget_track_ns = 31.2 / 5.81
+let tau_budget_read_ns = 33.8 / 5.81
+let tau_track_ns = 1e9 * (200 + ron_boot_max + op1.ron_track + op1.ron_early) * c1_max
+let tau_trim0_ns = 1e9 * op1.ron_trim0 * ac1.c_unit
+let tau_trim1_ns = 1e9 * op1.ron_trim1 * 2 * ac1.c_unit
+let tau_trim2_ns = 1e9 * op1.ron_trim2 * 4 * ac1.c_unit
+let tau_trim3_ns = 1e9 * op1.ron_trim3 * 8 * ac1.c_unit
+let tau_trim4_ns = 1e9 * op1.ron_trim4 * 16 * ac1.c_unit
+let tau_c1_read_ns = 1e9 * (ron_boot_max + op1.ron_c1_read) * c1_max
+let tau_c2_read_ns = 1e9 * (ron_boot_max + op1.ron_c2_read) * ac1.c2
+let tau_capture_ns = 1e9 * (2 * ron_boot_max + op1.ron_select + op1.ron_capture) * ac1.c2
+print tau_budget_track_ns tau_budget_read_ns
+print tau_track_ns tau_trim0_ns tau_trim1_ns tau_trim2_ns tau_trim3_ns tau_trim4_ns
+print tau_c1_read_ns tau_c2_read_ns tau_capture_ns
+
+* largest time constant as a share of its budget
+let share = tau_track_ns / tau_budget_track_ns
+let share = (share + tau_capture_ns / tau_budget_track_ns + abs(share - tau_capture_ns / tau_budget_track_ns))/2
+let share = (share + tau_c1_read_ns / tau_budget_read_ns + abs(share - tau_c1_read_ns / tau_budget_read_ns))/2
+let share = (share + tau_c2_read_ns / tau_budget_read_ns + abs(share - tau_c2_read_ns / tau_budget_read_ns))/2
+let share = (share + tau_trim0_ns / tau_budget_track_ns + abs(share - tau_trim0_ns / tau_budget_track_ns))/2
+let share = (share + tau_trim1_ns / tau_budget_track_ns + abs(share - tau_trim1_ns / tau_budget_track_ns))/2
+let share = (share + tau_trim2_ns / tau_budget_track_ns + abs(share - tau_trim2_ns / tau_budget_track_ns))/2
+let share = (share + tau_trim3_ns / tau_budget_track_ns + abs(share - tau_trim3_ns / tau_budget_track_ns))/2
+let share = (share + tau_trim4_ns / tau_budget_track_ns + abs(share - tau_trim4_ns / tau_budget_track_ns))/2
+let settle_share = share
+print settle_share
 
 * gate-source and gate-drain of every booster device
 let g = v(xstress.gate)
@@ -103,6 +171,6 @@ let drain_pairs = (drain_pairs + abs(c - bt) + abs(drain_pairs - abs(c - bt)))/2
 let drain_pairs = (drain_pairs + abs(bt) + abs(drain_pairs - abs(bt)))/2
 let drain_pairs = (drain_pairs + abs(v(sig) - v(held)) + abs(drain_pairs - abs(v(sig) - v(held))))/2
 let vds_max = vecmax(drain_pairs)
-print ron_boot_max vgs_max vds_max
+print vgs_max vds_max
 .endc
 .end

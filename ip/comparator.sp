@@ -87,7 +87,7 @@ xclkbuf clkb clkbi vdd vss sg13g2_buf_2
 xeval evaluate clkbi vdd vss sg13g2_inv_1
 
 * StrongARM, pMOS input
-* 16 x 2 um pair: 2.2 mV um / sqrt(32 um^2) = 0.39 mV sigma, below 0.55 mV at the latch input
+* 16 x 2 um pair: 2.2 mV um / sqrt(32 um^2) = 0.39 mV sigma for each device, 0.55 mV for the pair
 xtail tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xinp lp xp tail vdd sg13_lv_pmos w=16u l=2u ng=4
 xinn ln xn tail vdd sg13_lv_pmos w=16u l=2u ng=4

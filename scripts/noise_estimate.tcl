@@ -5,9 +5,12 @@ package require Tcl 8.6
 namespace eval noise_estimate {
     variable boltzmann 1.380649e-23
     variable sample_rate 28.53e6
-    variable a 0.8451
     variable bandwidth 200e3
-    variable keys {temperature_c c1_f c2_f ota_noise_vrms}
+    variable keys {temperature_c c1_fixed_f c1_unit_f c2_f ota_noise_vrms}
+
+    # The search trims the loop to Q = 28, so the noise sees a = 0.8451 whatever the
+    # capacitor ratio, because the OTA's finite gain makes up the difference.
+    variable a 0.8451
 }
 
 # Reads "key value" lines; every key must be there exactly once with a
@@ -50,7 +53,7 @@ proc noise_estimate::read_input {path} {
             error "$path: $key is missing"
         }
     }
-    foreach key {c1_f c2_f ota_noise_vrms} {
+    foreach key {c1_fixed_f c1_unit_f c2_f ota_noise_vrms} {
         if {[dict get $values $key] <= 0} {
             error "$path: $key must be positive"
         }
@@ -69,25 +72,54 @@ proc noise_estimate::band_power {variance band} {
     return [expr {$variance * $band / ($sample_rate / 2.0)}]
 }
 
+# Mean of |1 / (1 + a z^-4)|^2 over the band around 3 fs / 8, by Simpson's rule.
+# Every term shares this recirculation, and its peak 1 / (1 - a)^2 alone would
+# overstate the band by about 9%, since the band is half the resonance width.
+proc noise_estimate::shaping {a} {
+    variable sample_rate
+    variable bandwidth
+    set pi [expr {acos(-1.0)}]
+    set centre [expr {3.0 * $sample_rate / 8.0}]
+    set steps 200
+    set sum 0.0
+    for {set i 0} {$i <= $steps} {incr i} {
+        set f [expr {$centre + $bandwidth * ($i / double($steps) - 0.5)}]
+        set angle [expr {8.0 * $pi * $f / $sample_rate}]
+        set gain [expr {1.0 / (1.0 + 2.0 * $a * cos($angle) + $a * $a)}]
+        if {$i == 0 || $i == $steps} {
+            set weight 1
+        } elseif {$i % 2} {
+            set weight 4
+        } else {
+            set weight 2
+        }
+        set sum [expr {$sum + $weight * $gain}]
+    }
+    return [expr {$sum / (3.0 * $steps)}]
+}
+
 # Returns the rms of each term over the band around the centre, in volts.
-proc noise_estimate::terms {values} {
+# C1 is taken at the trim code that the search found at the corner.
+proc noise_estimate::terms {values code} {
     variable boltzmann
     variable a
     variable bandwidth
 
     set kt [expr {$boltzmann * ([dict get $values temperature_c] + 273.15)}]
-    set c1 [dict get $values c1_f]
+    set c1 [expr {[dict get $values c1_fixed_f] + $code * [dict get $values c1_unit_f]}]
     set c2 [dict get $values c2_f]
     set b [expr {1.0 - $a}]
-    set feedback_gain [expr {$a / (1.0 - $a)}]
-    set input_gain [expr {$b / (1.0 - $a)}]
+    set shaping [shaping $a]
 
     # sample variances at the output, differential
+    # kT/C1 enters as an input sample (gain b), kT/C2 as a captured sample (gain a).
+    # OTA noise on an output sample is captured with it, so it enters with gain 1.
+    # No separate term is kept for sampling the output: the next section's C1 counts
+    # it as its own C1 term, and all else on an output sample is in the OTA term.
     set variances [dict create \
-        c1 [expr {2.0 * $kt / $c1 * $input_gain ** 2}] \
-        c2 [expr {2.0 * $kt / $c2 * $feedback_gain ** 2}] \
-        ota [expr {[dict get $values ota_noise_vrms] ** 2 * $feedback_gain ** 2}] \
-        output [expr {2.0 * $kt / $c2}]]
+        c1 [expr {2.0 * $kt / $c1 * $b ** 2 * $shaping}] \
+        c2 [expr {2.0 * $kt / $c2 * $a ** 2 * $shaping}] \
+        ota [expr {[dict get $values ota_noise_vrms] ** 2 * $shaping}]]
 
     set result [dict create]
     dict for {name variance} $variances {
@@ -104,19 +136,65 @@ proc noise_estimate::total {terms} {
     return [expr {sqrt($sum)}]
 }
 
+# The trim code comes from --code, or from the --codes table at the corner
+# named by --corner or SIGNOFF_CORNER.
+proc noise_estimate::pick_code {options} {
+    if {[dict exists $options --code]} {
+        set code [dict get $options --code]
+    } elseif {[dict exists $options --codes]} {
+        if {[dict exists $options --corner]} {
+            set corner [dict get $options --corner]
+        } elseif {[info exists ::env(SIGNOFF_CORNER)]} {
+            set corner $::env(SIGNOFF_CORNER)
+        } else {
+            error "--codes needs --corner or SIGNOFF_CORNER"
+        }
+        set table [dict get $options --codes]
+        if {[llength $table] % 2 || ![dict exists $table $corner]} {
+            error "no trim code for corner '$corner' in '$table'"
+        }
+        set code [dict get $table $corner]
+    } else {
+        error "give the trim code with --code or --codes"
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "trim code must be 0 to 31, not '$code'"
+    }
+    return $code
+}
+
 proc noise_estimate::main {arguments} {
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+    set usage "usage: noise_estimate.tcl (--code N | --codes {CORNER N ...} ?--corner NAME?) ?noise.txt?"
+    set options [dict create]
+    set paths {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word in {--code --codes --corner}} {
+            if {[llength $arguments] == 0} {
+                error "$word needs a value; $usage"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } elseif {[string match -* $word]} {
+            error "unknown option $word; $usage"
+        } else {
+            lappend paths $word
+        }
+    }
+    if {[llength $paths] == 1} {
+        set path [lindex $paths 0]
+    } elseif {[llength $paths] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) noise.txt]
     } else {
-        error "usage: noise_estimate.tcl ?noise.txt?, or set SIGNOFF_DIR"
+        error "$usage, or set SIGNOFF_DIR"
     }
 
-    set terms [terms [read_input $path]]
+    set code [pick_code $options]
+    set terms [terms [read_input $path] $code]
     puts "note: vn_uvrms is an estimate, from .noise of the readout phase and the kT/C terms,\
-        each folded flat into 0 to fs/2, shaped by the resonator's centre gain and taken over 200 kHz"
-    foreach name {c1 c2 ota output} {
+        each folded flat into 0 to fs/2, shaped by the resonator and taken over 200 kHz\
+        around the centre, with C1 at trim code $code"
+    foreach name {c1 c2 ota} {
         puts [format "vn_%s_uvrms = %.4g" $name [expr {[dict get $terms $name] * 1e6}]]
     }
     puts [format "vn_uvrms = %.4g" [expr {[total $terms] * 1e6}]]

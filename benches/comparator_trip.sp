@@ -1,0 +1,77 @@
+comparator trip ratio, V2 one slot after V1
+.include benches/common/clocks.sp
+
+* The 16-slot hold belongs to benches/comparator.sp, which prints the droop. Here V2
+* follows V1 in the next slot, so a run is 113 ns and a mismatch sample stays short.
+.param ratio=0.5 vdiff1=0.34 vcm=0.55 tr=1n
+.param slot1=1 slot2=2 tlogic=0.3n
+.param tsv1={slot1*ts - tearly + tlogic} tsv2={slot2*ts - tearly + tlogic}
+.param tend={(slot2+1)*ts + 8n}
+
+vsup vdd 0 {vdd}
+
+* section outputs, through the OTA output resistance
+vvip vip_src 0 pwl(0 {vcm}
++ {slot1*ts} {vcm} {slot1*ts+tr} {vcm+vdiff1/2}
++ {slot2*ts} {vcm+vdiff1/2} {slot2*ts+tr} {vcm+ratio*vdiff1/2}
++ {(slot2+1)*ts} {vcm+ratio*vdiff1/2} {(slot2+1)*ts+tr} {vcm})
+vvin vin_src 0 pwl(0 {vcm}
++ {slot1*ts} {vcm} {slot1*ts+tr} {vcm-vdiff1/2}
++ {slot2*ts} {vcm-vdiff1/2} {slot2*ts+tr} {vcm-ratio*vdiff1/2}
++ {(slot2+1)*ts} {vcm-ratio*vdiff1/2} {(slot2+1)*ts+tr} {vcm})
+rvip vip_src vip 200
+rvin vin_src vin 200
+vvocm vocm_src 0 {vcm}
+rvocm vocm_src vocm 200
+
+* search logic stand-in
+vsv1 sv1_src 0 pulse(0 {vdd} {tsv1} {tedge} {tedge} {ts-tedge} 10u)
+vsv2 sv2_src 0 pulse(0 {vdd} {tsv2} {tedge} {tedge} {ts-tedge} 10u)
+xbsv1 sv1 sv1_src vdd 0 sg13g2_buf_2
+xbsv2 sv2 sv2_src vdd 0 sg13g2_buf_2
+
+xdut vdd 0 vip vin vocm sv1 sv2 phie dec comparator
+
+* logic input
+xload decb dec vdd 0 sg13g2_inv_1
+
+* floating plates, see benches/comparator.sp
+.option rshunt=1e12
+
+* read time as a node voltage, since the control block cannot read .param values
+vtread tread 0 {tend-0.5n}
+
+.tran 0.1n {tend}
+
+.control
+set num_threads=1
+save v(vdd) v(dec) v(tread)
+
+* bisection of V2/V1 over 0.485 to 0.530, five runs
+* The window is wider than the accepted band on both sides, so a comparator that trips
+* outside it ends at an edge of the window and still reads outside the band.
+set lo = 0.485
+set hi = 0.530
+repeat 5
+  let mid = ($lo + $hi)/2
+  set ratio = "$&mid"
+  alterparam ratio = $ratio
+  reset
+  run
+
+  let tread = v(tread)[0]
+  meas tran dec_end find v(dec) at=$&tread
+  meas tran vdd_end find v(vdd) at=$&tread
+  if dec_end > vdd_end/2
+    set hi = "$ratio"
+  else
+    set lo = "$ratio"
+  end
+  echo "ratio $ratio dec $&dec_end"
+  destroy all
+end
+
+let trip_ratio = ($lo + $hi)/2
+print trip_ratio
+.endc
+.end
