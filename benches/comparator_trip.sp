@@ -36,7 +36,9 @@ xdut vdd 0 vip vin vocm sv1 sv2 phie dec comparator
 xload decb dec vdd 0 sg13g2_inv_1
 
 * floating plates, see benches/comparator.sp
-.option rshunt=1e12
+* At the section's reltol of 1e-3 the trip ratio moved by up to 0.009 with the time step,
+* so the deck tightens it.
+.option rshunt=1e12 reltol=1e-4
 
 * read time as a node voltage, since the control block cannot read .param values
 vtread tread 0 {tend-0.5n}
