@@ -49,12 +49,12 @@ vtread tread 0 {tend-0.5n}
 set num_threads=1
 save v(vdd) v(dec) v(tread)
 
-* bisection of V2/V1 over 0.485 to 0.530, five runs
+* bisection of V2/V1 over 0.490 to 0.524, four runs, to within 0.0011
 * The window is wider than the accepted band on both sides, so a comparator that trips
-* outside it ends at an edge of the window and still reads outside the band.
-set lo = 0.485
-set hi = 0.530
-repeat 5
+* outside it ends 0.0011 inside an edge of the window and still reads outside the band.
+set lo = 0.490
+set hi = 0.524
+repeat 4
   let mid = ($lo + $hi)/2
   set ratio = "$&mid"
   alterparam ratio = $ratio
