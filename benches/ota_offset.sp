@@ -44,7 +44,8 @@ lservocm servocm xota.cmfb 1e8
 .control
 set num_threads=1
 op
-let vos_mv = 1000 * (v(sump) - v(sumn))
+* sign of a source in series with the p input, so 5 mV planted there reads 5 mV
+let vos_mv = 1000 * (v(sumn) - v(sump))
 let out_diff_mv = 1000 * (v(outp) - v(outn))
 let out_cm = (v(outp) + v(outn)) / 2
 print out_diff_mv out_cm
