@@ -1,10 +1,19 @@
-* Curlew-IF OTA differential loop gain in the readout configuration
+* Curlew-IF OTA differential loop gain in the readout configuration, heavy and light load
 
 * supply and bias current
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 10u
 ribias vdd ibias 100meg
+ibiasl vdd ibiasl dc 10u
+ribiasl vdd ibiasl 100meg
 
+* Two copies of the readout loop run side by side. The heavy copy carries the
+* load of phie high (capture bank, next section's C1, output wiring). The
+* light copy carries the load of the last 3 ns of a slot, when the capture,
+* store and next-section switches are open and only the wiring is left on the
+* outputs besides the OTA's own CMFB capacitors.
+
+* heavy load
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
 xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
 
@@ -44,21 +53,55 @@ iproben 0 sumn dc 0 ac 0
 * The summing nodes and the CMFB node hold charge only, so the bench sets
 * their DC through inductors that are open over the AC sweep. The summing
 * nodes sit at vsum with the output difference servoed to zero, and the
-* CMFB node is servoed to put the output common mode at vocm.
+* CMFB node is servoed to put the output common mode at vocm plus an offset
+* that the output-range sweep moves.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
 lservop servop fbp 1e8
 lservon servon fbn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
-ecm servocm vload average vocm 20
+vlevel level vocm dc 0
+ecm servocm vload average level 20
 lservocm servocm xota.cmfb 1e8
 
+* light load, same loop without the capture bank and the next section's C1
+xbiasl vdd 0 ibiasl vsuml vocml vkpl vknl vtaill vcascpl vcascnl vloadl bias
+xotal vdd 0 sumpl sumnl outpl outnl vocml cmal cmbl vtaill vcascpl vcascnl vloadl ota
+xinval cmal low vdd 0 sg13g2_inv_1
+xinvbl cmbl high vdd 0 sg13g2_inv_1
+xc1pl fbpl outpl cap_cmim w=14.8u l=14.8u
+xc2pl fbpl outpl cap_cmim w=34.68u l=34.68u
+xc1nl fbnl outnl cap_cmim w=14.8u l=14.8u
+xc2nl fbnl outnl cap_cmim w=34.68u l=34.68u
+xwsumpl fbpl 0 cparasitic c=200f
+xwsumnl fbnl 0 cparasitic c=200f
+xwoutpl outpl 0 cparasitic c=100f
+xwoutnl outnl 0 cparasitic c=100f
+vprobepl sumpl fbpl dc 0 ac 0.5
+vprobenl sumnl fbnl dc 0 ac -0.5
+iprobepl 0 sumpl dc 0 ac 0
+iprobenl 0 sumnl dc 0 ac 0
+edmpl servopl vsuml outpl outnl 5
+edmnl servonl vsuml outnl outpl 5
+lservopl servopl fbpl 1e8
+lservonl servonl fbnl 1e8
+raveragepl outpl averagel 1e9
+raveragenl outnl averagel 1e9
+ecml servocml vloadl averagel vocml 20
+lservocml servocml xotal.cmfb 1e8
+
 .nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
+.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
+.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
+.nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xotal.cmfb)=0.33
+.nodeset v(xotal.np)=0.16 v(xotal.nn)=0.16 v(xotal.gcnp)=0.5 v(xotal.gcnn)=0.5
+.nodeset v(xotal.dp)=0.8 v(xotal.dn)=0.8 v(xotal.gcpp)=0.4 v(xotal.gcpn)=0.4
 
 .control
 set num_threads=1
-save sump sumn fbp fbn outp outn vprobep#branch vproben#branch
+save sump sumn fbp fbn outp outn vocm vprobep#branch vproben#branch
+save sumpl sumnl fbpl fbnl outpl outnl vprobepl#branch vprobenl#branch
 ac dec 20 1e4 1e10
 
 * current injection
@@ -66,28 +109,101 @@ alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
 alter @iprobep[acmag] = 0.5
 alter @iproben[acmag] = -0.5
+alter @vprobepl[acmag] = 0
+alter @vprobenl[acmag] = 0
+alter @iprobepl[acmag] = 0.5
+alter @iprobenl[acmag] = -0.5
 ac dec 20 1e4 1e10
 
 * double-injection return ratio, Tv from the first run and Ti from the second
 let tv = -(ac1.v(fbp) - ac1.v(fbn)) / (ac1.v(sump) - ac1.v(sumn))
 let ireturn = -(ac2.vprobep#branch - ac2.vproben#branch)
-let iforward = ireturn + 1
-let ti = -ireturn / iforward
+let ti = -ireturn / (ireturn + 1)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
-let gain = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(sump) - ac1.v(sumn))
-let gain_db = db(gain)
+let gain_db = db((ac1.v(outp) - ac1.v(outn)) / (ac1.v(sump) - ac1.v(sumn)))
 
-meas ac ugf when loop_db = 0
-meas ac phase_ugf find loop_deg at = ugf
+let tvl = -(ac1.v(fbpl) - ac1.v(fbnl)) / (ac1.v(sumpl) - ac1.v(sumnl))
+let ireturnl = -(ac2.vprobepl#branch - ac2.vprobenl#branch)
+let til = -ireturnl / (ireturnl + 1)
+let loopl = (tvl * til - 1) / (tvl + til + 2)
+let loopl_db = db(loopl)
+let loopl_deg = 180 / pi * cph(loopl)
+
+meas ac ugf_heavy when loop_db = 0
+meas ac phase_heavy find loop_deg at = ugf_heavy
+meas ac ugf_light when loopl_db = 0
+meas ac phase_light find loopl_deg at = ugf_light
 meas ac loop0_db find loop_db at = 1e4
 meas ac a0_db find gain_db at = 1e4
-let pm_deg = 180 + phase_ugf
-let ugf_mhz = ugf / 1e6
+let pm_heavy_deg = 180 + phase_heavy
+let pm_light_deg = 180 + phase_light
+let pm_deg = min(pm_heavy_deg, pm_light_deg)
+let ugf_heavy_mhz = ugf_heavy / 1e6
+let ugf_light_mhz = ugf_light / 1e6
 let dc_gain_db = a0_db
 let loop_gain_db = loop0_db
 let feedback_factor = 10^((loop0_db - a0_db) / 20)
-print pm_deg ugf_mhz dc_gain_db loop_gain_db feedback_factor
+print pm_deg pm_heavy_deg pm_light_deg ugf_heavy_mhz ugf_light_mhz dc_gain_db loop_gain_db feedback_factor
+
+* output range
+* The heavy copy's output common mode is stepped in 20 mV steps and the
+* differential gain is read at 10 kHz at each level. The range is where the
+* gain stays within 6 dB of its peak.
+op
+let vocm_now = v(vocm)
+set vocm_text = "$&vocm_now"
+setplot const
+let vocm_v = $vocm_text
+let offsets = vector(41) * 0.02 - 0.4
+let levels = offsets + vocm_v
+let gains = vector(41)
+alter @vprobep[acmag] = 0.5
+alter @vproben[acmag] = -0.5
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+let k = 0
+while k < 41
+  alter vlevel dc = offsets[k]
+  ac lin 1 1e4 1e4
+  let gains[k] = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+  let k = k + 1
+end
+setplot const
+let peak = vecmax(gains)
+let floor_db = peak - 6
+let top = 0
+let k = 0
+while k < 41
+  if gains[k] = peak
+    let top = k
+  end
+  let k = k + 1
+end
+* interpolate the -6 dB crossing on each side of the peak
+let out_low_v = levels[0]
+let k = top
+while k > 0
+  if gains[k - 1] < floor_db
+    let out_low_v = levels[k - 1] + (floor_db - gains[k - 1]) / (gains[k] - gains[k - 1]) * 0.02
+    let k = 0
+  else
+    let k = k - 1
+  end
+end
+let out_high_v = levels[40]
+let k = top
+while k < 40
+  if gains[k + 1] < floor_db
+    let out_high_v = levels[k] + (gains[k] - floor_db) / (gains[k] - gains[k + 1]) * 0.02
+    let k = 40
+  else
+    let k = k + 1
+  end
+end
+let out_peak_db = peak
+
+print out_low_v out_high_v out_peak_db vocm_v
 .endc
 .end

@@ -12,17 +12,70 @@ xtail tail vtail vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 $ 36x the bias diode, 
 xinp dp sump tail tail sg13_lv_pmos w=32u l=0.35u ng=8 $ 11 um^2 for offset, W/L for 1 to 1.4 mA/V at 155 uA
 xinn dn sumn tail tail sg13_lv_pmos w=32u l=0.35u ng=8 $ as xinp
 
-* pMOS cascodes, each in its own well tied to its source
-xcasp outp vcascp dp dp sg13_lv_pmos w=192u l=0.5u ng=48 $ weak inversion, saturated at 0.15 V, output up to vdd - 0.5 V
-xcasn outn vcascp dn dn sg13_lv_pmos w=192u l=0.5u ng=48 $ as xcasp
+* pMOS cascodes, each in its own well tied to its source, gates from the booster
+xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a low saturation voltage and a light gate for the booster
+xcasn outn gcpn dn dn sg13_lv_pmos w=96u l=0.5u ng=24 $ as xcasp
 
-* nMOS cascodes
-xcnp outp vcascn np vss sg13_lv_nmos w=96u l=1u ng=24 $ long for output resistance, wide for a low saturation voltage
-xcnn outn vcascn nn vss sg13_lv_nmos w=96u l=1u ng=24 $ as xcnp
+* nMOS cascodes, gates from the booster
+xcnp outp gcnp np vss sg13_lv_nmos w=48u l=0.5u ng=12 $ boosted, so short; wide for a low saturation voltage
+xcnn outn gcnn nn vss sg13_lv_nmos w=48u l=0.5u ng=12 $ as xcnp
 
 * nMOS loads, gates on the CMFB node
 xldp np cmfb vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 48 um^2 and 1 um long, so their share of the offset stays small
 xldn nn cmfb vss vss sg13_lv_nmos w=48u l=1u ng=12 $ as xldp
+
+* booster references
+* Copies of the bias block's replicas give the levels that the boosters hold
+* on the cascode sources: vrefn is the load drain level of the load
+* reference, vrefp the cascode source level of the pMOS cascode reference.
+xrnsrc rnt vtail vdd vdd sg13_lv_pmos w=4u l=0.5u $ 10 uA, copy of the tail reference finger
+xrncg rnt vcascn vrefn vss sg13_lv_nmos w=6u l=1u $ as the bias block's nMOS cascode replica
+xrnld vrefn vload vss vss sg13_lv_nmos w=3u l=1u $ 1/16 of an OTA load, drain at the load reference level
+xrpsrc vrefp vtail vdd vdd sg13_lv_pmos w=4u l=0.5u $ 10 uA
+xrprep vss vcascp vrefp vrefp sg13_lv_pmos w=12u l=0.5u ng=3 $ as the bias block's pMOS cascode replica
+
+* nMOS cascode booster
+* One folded-cascode amplifier serves both sides. The two signal inputs share
+* the tail with a reference input of twice their width, whose branch sets the
+* mirror for both outputs. The cascode sources sit at 0.16 V and their gates
+* near 0.4 to 0.6 V, which only a folded output reaches at ss_cold.
+xbnt bnt vtail vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ 80 uA
+xbnip fnp np bnt bnt sg13_lv_pmos w=8u l=0.5u ng=2 $ 20 uA, 1 mV offset moves np by as much
+xbnin fnn nn bnt bnt sg13_lv_pmos w=8u l=0.5u ng=2 $ as xbnip
+xbnir fnr vrefn bnt bnt sg13_lv_pmos w=16u l=0.5u ng=4 $ reference input, 40 uA
+xbnsp fnp vload vss vss sg13_lv_nmos w=12u l=1u ng=3 $ 40 uA at the load reference's density
+xbnsn fnn vload vss vss sg13_lv_nmos w=12u l=1u ng=3 $ as xbnsp
+xbnsr fnr vload vss vss sg13_lv_nmos w=24u l=1u ng=6 $ twice xbnsp
+xbncp gcnp vcascn fnp vss sg13_lv_nmos w=12u l=1u ng=3 $ 20 uA at the cascode reference's density, fold node at 0.15 V
+xbncn gcnn vcascn fnn vss sg13_lv_nmos w=12u l=1u ng=3 $ as xbncp
+xbncr bnm vcascn fnr vss sg13_lv_nmos w=24u l=1u ng=6 $ twice xbncp
+xbnlp gcnp bnm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ long for booster gain
+xbnln gcnn bnm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ as xbnlp
+xbnlr bnm bnm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ mirror diode, twice xbnlp
+
+* pMOS cascode booster
+* The mirror image of the nMOS booster: nMOS inputs on the cascode sources
+* near vdd - 0.35 V and a folded output down to 0.28 V at ss_cold.
+xbpt bpt vload vss vss sg13_lv_nmos w=24u l=1u ng=6 $ about 100 uA
+xbpip fdp dp bpt vss sg13_lv_nmos w=8u l=0.5u ng=2 $ about 25 uA
+xbpin fdn dn bpt vss sg13_lv_nmos w=8u l=0.5u ng=2 $ as xbpip
+xbpir fdr vrefp bpt vss sg13_lv_nmos w=16u l=0.5u ng=4 $ reference input, twice xbpip
+xbpsp fdp vtail vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ fold source, fold current well above the input's so the fold node stays fast
+xbpsn fdn vtail vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ as xbpsp
+xbpsr fdr vtail vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ twice xbpsp
+xbpcp gcpp vcascp fdp fdp sg13_lv_pmos w=24u l=0.5u ng=6 $ at the cascode reference's density
+xbpcn gcpn vcascp fdn fdn sg13_lv_pmos w=24u l=0.5u ng=6 $ as xbpcp
+xbpcr bpm vcascp fdr fdr sg13_lv_pmos w=48u l=0.5u ng=12 $ twice xbpcp
+xbpmp gcpp bpm vss vss sg13_lv_nmos w=4u l=1u $ long for booster gain
+xbpmn gcpn bpm vss vss sg13_lv_nmos w=4u l=1u $ as xbpmp
+xbpmr bpm bpm vss vss sg13_lv_nmos w=8u l=1u ng=2 $ mirror diode, twice xbpmp
+
+* output compensation
+* Without the capture bank the loop crosses over near 170 MHz, where the
+* pMOS booster's doublet costs phase. A fixed 0.2 pF per side keeps the
+* light-load margin above 69 degrees.
+xcop outp vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
+xcon outn vss cap_cmim w=11.5u l=11.5u $ as xcop
 
 * CMFB phase inverters, for the pMOS halves of the switches
 xinva cmab cma vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives 4 switch gates only
