@@ -44,13 +44,15 @@ xwoutp outp 0 cparasitic c=100f
 xwoutn outn 0 cparasitic c=100f
 
 * DC operating point
-* Set through inductors that are open over the sweep. The servos are
-* behavioural sources, so they add no noise of their own.
-bservop servop 0 v = v(vsum) + 5 * (v(outp) - v(outn))
-bservon servon 0 v = v(vsum) - 5 * (v(outp) - v(outn))
+* Set through inductors that are open over the sweep, as in the differential
+* loop bench. The servos are controlled sources, so they add no noise of their own.
+edmp servop vsum outp outn 5
+edmn servon vsum outn outp 5
 lservop servop sump 1e8
 lservon servon sumn 1e8
-bservocm servocm 0 v = v(vload) + 20 * ((v(outp) + v(outn)) / 2 - v(vocm))
+raveragep outp average 1e9
+raveragen outn average 1e9
+ecm servocm vload average vocm 20
 lservocm servocm xota.cmfb 1e8
 
 * corner values of the C1 parts and C2 and the temperature for the script
@@ -62,12 +64,16 @@ vmeasure2 measure2 0 dc 0 ac 1
 xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 btemperature temperature 0 v = temper
 
-.nodeset v(outp)=0.5 v(outn)=0.5 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.37
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
+.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
+.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
 
 .control
 set num_threads=1
 op
 let temperature_c = v(temperature)
+let out_cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
+print out_cm_error_mv
 echo "temperature_c $&temperature_c" > noise.txt
 
 ac lin 1 1e6 1e6
@@ -81,7 +87,14 @@ echo "c2_f $&c2_f" >> noise.txt
 * whole band of the readout-phase output noise, differential
 noise v(outp, outn) vsup dec 20 1e3 1e10
 let ota_noise_vrms = onoise_total
-echo "ota_noise_vrms $&ota_noise_vrms" >> noise.txt
+
+* A wrong operating point still gives a noise figure, so the line is left out and the
+* estimate fails on its missing key.
+if abs(op1.out_cm_error_mv) < 20
+  echo "ota_noise_vrms $&ota_noise_vrms" >> noise.txt
+else
+  echo "error: the output common mode is more than 20 mV off vocm, so the operating point is wrong"
+end
 
 let ota_noise_uvrms = ota_noise_vrms * 1e6
 echo "note: ota_noise_uvrms is the readout-phase output noise from 1 kHz to 10 GHz before folding, an input to the estimate"

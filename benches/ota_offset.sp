@@ -40,6 +40,8 @@ ecm servocm vload average vocm 20
 lservocm servocm xota.cmfb 1e8
 
 .nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
+.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
+.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
 
 .control
 set num_threads=1
@@ -49,6 +51,9 @@ let vos_mv = 1000 * (v(sumn) - v(sump))
 let out_diff_mv = 1000 * (v(outp) - v(outn))
 let out_cm = (v(outp) + v(outn)) / 2
 print out_diff_mv out_cm
+if abs(out_cm - v(vocm)) > 0.02
+  echo "error: the output common mode is more than 20 mV off vocm, so the operating point is wrong"
+end
 print vos_mv
 .endc
 .end

@@ -14,4 +14,6 @@ The estimate from `signoff sim signoff/curlew_if.toml noise --corner CORNER` on 
 | ss_hot | 93.4 | 105.2 | 101.0 | 87.4 |
 | ff_hot | 103.9 | 117.1 | 112.4 | 97.5 |
 
-The first column applies the first formula to the same bench output, which reproduces the first whole run within 0.2 uV. Every figure is an estimate from .noise of the readout phase plus the kT/C terms.
+The first column applies the first formula to the same bench output, which reproduces the first whole run within 0.2 uV. With the gain-boosted OTA (merge of 9b43adf) the corrected estimate is 103.2 uV at tt, 131.8 at ss_hot and 151.1 at ff_hot (OTA terms 92.4, 121.7 and 140.4), still within 200 uV. Every figure is an estimate from .noise of the readout phase plus the kT/C terms.
+
+The bench's behavioural servos let the boosted OTA settle at an operating point with both outputs near 1.13 V, which gave 704 uV of readout noise at tt. The servos are now controlled sources as in the differential loop bench, and the bench writes no OTA noise line when the output common mode is more than 20 mV off vocm, so the estimate fails instead of reading a wrong operating point.
