@@ -12,10 +12,12 @@ if {[llength $configurations] == 0} {
     exit 1
 }
 
+# bash's time counts the CPU of every simulation that signoff waited for
 set failed 0
 foreach path $configurations {
     puts "== signoff run $path"
-    if {[catch {exec signoff run $path >@stdout 2>@stderr}]} {
+    set timed {TIMEFORMAT="time of signoff run $1: %R s wall, %U s user, %S s system"; time signoff run "$1"}
+    if {[catch {exec bash -c $timed timed $path >@stdout 2>@stdout}]} {
         set failed 1
     }
 }
