@@ -1,5 +1,6 @@
 Curlew-IF centre gain: the search on the whole section, then a 10.7 MHz tone
 .include benches/common/clocks.sp
+.include benches/common/transient.sp
 .include benches/common/supply.sp
 .include benches/common/logic.sp
 .include benches/common/next_section.sp
@@ -29,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn) v(done) vsupply#branch
-tran 0.5n 5.0u
+tran 0.5n 5.0u 0 2n
 meas tran t_done when v(done)=0.6 rise=1
 meas tran supply_current avg vsupply#branch from=4.0u to=5.0u
 let power_mw = -supply_current * supply_volts * 1000

@@ -1,18 +1,14 @@
 Curlew-IF power-up: supply ramp with the search logic in reset
 .include benches/common/clocks.sp
+.include benches/common/transient.sp
 .include benches/common/next_section.sp
 .include ip/curlew_if.sp
-
-* Gear integration and a stronger node shunt: with trap and 1e12 ohm the ramp stalled
-* with 'timestep too small' near 0.75 V at ss_cold.
-.option method=gear rshunt=1e9
 
 * 1 us supply ramp; the clocks start once it ends, as their own supply would let them
 .param tstart=1u
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
 
 * clock line loads
-* Added against 'timestep too small' on phi1 edges; the stall remains at ss_cold and ss_hot.
 cphi1 phi1 0 50f
 cphi2 phi2 0 50f
 cphi3 phi3 0 50f
@@ -38,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vsum) v(xdut.vocm) v(outp) v(outn) v(phie) vsupply#branch
-tran 1n 3.5u
+tran 1n 3.5u 0 2n
 meas tran idle_current avg vsupply#branch from=3u to=3.5u
 let idle_ua = -idle_current * 1e6
 print idle_ua

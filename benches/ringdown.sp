@@ -1,5 +1,6 @@
 Curlew-IF ring-down at a fixed damping code (reset code 16), logic held in reset
 .include benches/common/clocks.sp
+.include benches/common/transient.sp
 .include benches/common/supply.sp
 .include benches/common/next_section.sp
 .include ip/curlew_if.sp
@@ -37,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn)
-tran 0.5n 2.2u
+tran 0.5n 2.2u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -7,7 +7,10 @@
 * reference and 10 uA sinks
 xref ibias ibias vss vss sg13_lv_nmos w=1u l=1u $ long for mirror matching at 10 uA
 xsink1 vtail ibias vss vss sg13_lv_nmos w=1u l=1u $ copy of xref
-xsink2 vsum ibias vss vss sg13_lv_nmos w=1u l=1u $ copy of xref
+xsink2a vsum ibias vss vss sg13_lv_nmos w=1u l=1u $ four copies of xref, 40 uA into vsum
+xsink2b vsum ibias vss vss sg13_lv_nmos w=1u l=1u $ as xsink2a
+xsink2c vsum ibias vss vss sg13_lv_nmos w=1u l=1u $ as xsink2a
+xsink2d vsum ibias vss vss sg13_lv_nmos w=1u l=1u $ as xsink2a
 xsink3 vcascp ibias vss vss sg13_lv_nmos w=1u l=1u $ copy of xref
 
 * tail reference
@@ -18,8 +21,11 @@ xtailref vtail vtail vdd vdd sg13_lv_pmos w=4u l=0.5u $ one finger of the OTA ta
 * voltage that leaves the OTA tail 0.15 V in every corner. vsum follows the
 * pMOS threshold, from 0.36 V at ss_cold to 0.63 V at ff_hot, because a
 * fixed vsum puts the pair and cascodes in triode at ff_hot.
-xsumdrop vdd sumtop vss rppd w=0.5u l=29.3u $ 15 kohm, 0.15 V at 10 uA
-xsumrep vsum vsum sumtop sumtop sg13_lv_pmos w=2u l=0.35u $ 1/16 of an input device
+* The switched capacitors push close to 10 uA into vsum, so a 10 uA replica
+* is left nearly off and vsum creeps back for about 2 us after the clocks start.
+* The branch runs at 40 uA to keep the replica well on.
+xsumdrop vdd sumtop vss rppd w=1u l=14.6u $ 3.75 kohm, 0.15 V at 40 uA
+xsumrep vsum vsum sumtop sumtop sg13_lv_pmos w=8u l=0.35u ng=2 $ 1/4 of an input device, 40 uA
 
 * pMOS cascode reference
 xcpdrop vdd cptop vss rppd w=0.5u l=68.6u $ 35 kohm, leaves 0.2 V across the input pair
@@ -38,13 +44,15 @@ xsource2 vload vtail vdd vdd sg13_lv_pmos w=4u l=0.5u $ 10 uA, copy of xtailref
 xcasload vload vcascn loadmid vss sg13_lv_nmos w=6u l=1u $ 1/16 of an nMOS cascode
 xldload loadmid vload vss vss sg13_lv_nmos w=3u l=1u $ 1/16 of an OTA load
 
-* reference string, 120 kohm
-* vocm sits at 0.43 vdd, in the middle of the OTA output range, which also
-* scales with vdd. vkp and vkn sit vdd/6 above and below it.
-xs1 vdd vkp vss rppd w=0.5u l=95u $ 48.4 kohm
-xs2 vkp vocm vss rppd w=0.5u l=39.1u $ 20 kohm
-xs3 vocm vkn vss rppd w=0.5u l=39.1u $ 20 kohm
-xs4 vkn vss vss rppd w=0.5u l=61.9u $ 31.6 kohm
+* reference string, 8 kohm
+* vocm sits at 0.40 vdd, in the middle of the OTA output range measured at
+* every corner, and vkp and vkn sit vdd/6 above and below it. The string
+* draws 150 uA so that each tap has under 2 kohm behind it and recharges
+* while the kick charges a 1.81 pF bank.
+xs1 vdd vkp vss rppd w=2u l=27.2u $ 3.47 kohm
+xs2 vkp vocm vss rppd w=2u l=10.5u $ 1.33 kohm
+xs3 vocm vkn vss rppd w=2u l=10.5u $ 1.33 kohm
+xs4 vkn vss vss rppd w=2u l=14.6u $ 1.87 kohm
 
 * reservoir capacitors
 xcsum vsum vss cap_cmim w=45u l=45u $ 3 pF against the switch charge on vsum
