@@ -1,6 +1,6 @@
 * search logic in Icarus through d_cosim, for benches only
-* A deck that includes it needs a maximum transient step (0.2 ns works), or ngspice can stop
-* with a too-small timestep at a phie fall.
+* A deck that includes it needs a maximum transient step of 0.5 ns. With 2 ns, ngspice stopped
+* with a too-small timestep 1.4 ns after a phie fall, naming no node or device.
 .subckt cal_search_logic vdd vss phie rst_n dec lg_mute lg_quench lg_kick lg_sv1 lg_sv2
 + lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 done
 

@@ -1,0 +1,7 @@
+# Bias: vsum creeps for 2 us after the clocks start
+
+## Cause
+vsum hung from one 10 uA sink with a pMOS replica above it and 3 pF of reservoir. Once the clocks start, the early, capture and trim switches and the C1 transfers push close to 10 uA into vsum, so the replica is left nearly off and only the difference between the sink and that current pulls vsum back down. At ss_cold vsum jumped from 0.28 V to 0.47 V when the clocks started and crept back to 0.365 V, so the power-up bench read 1.82 us against the 2 us limit, all of it from vsum (a copy of the first power-up deck without its clock line capacitors, first bias block, reltol 1e-3). vocm settled in 0.14 us and the output common mode in 0.21 us in the same run.
+
+## Fix
+The vsum branch now runs at 40 uA, with four sinks, a replica four times as wide and a 3.75 kohm drop that keeps the replica 0.15 V below vdd. The switch current is then a quarter of the branch current, and vsum settles in 0.42 us at ss_hot, where the output common mode (0.52 us) now sets the power-up time. The figures at every corner are in doc/failures/section-bench-run-time.md.
