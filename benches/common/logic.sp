@@ -1,6 +1,7 @@
 * search logic in Icarus through d_cosim, for benches only
-* A deck that includes it needs a maximum transient step of 0.5 ns. With 2 ns, ngspice stopped
-* with a too-small timestep 1.4 ns after a phie fall, naming no node or device.
+* A deck that includes it also includes benches/common/transient.sp. With a looser charge
+* tolerance ngspice stopped with a too-small timestep just after a phie fall, whatever the
+* maximum step.
 .subckt cal_search_logic vdd vss phie rst_n dec lg_mute lg_quench lg_kick lg_sv1 lg_sv2
 + lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 done
 
