@@ -5,6 +5,9 @@ Curlew-IF power-up: supply ramp with the search logic in reset
 .include ip/curlew_if.sp
 
 * 1 us supply ramp; the clocks start once it ends, as their own supply would let them
+* The comparator's enable latch resolves from its power-up state near 0.7 V of supply. The
+* run keeps a 0.5 ns maximum step, because ngspice stalled at ss_cold after crossing that flip
+* in one 2 ns step.
 .param tstart=1u
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
 
@@ -34,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vsum) v(xdut.vocm) v(outp) v(outn) v(phie) vsupply#branch
-tran 1n 3.5u 0 2n
+tran 1n 3.5u 0 0.5n
 meas tran idle_current avg vsupply#branch from=3u to=3.5u
 let idle_ua = -idle_current * 1e6
 print idle_ua
