@@ -8,6 +8,8 @@ Curlew-IF power-up: supply ramp with the search logic in reset
 * The comparator's enable latch resolves from its power-up state near 0.7 V of supply. The
 * run keeps a 0.5 ns maximum step, because ngspice stalled at ss_cold after crossing that flip
 * in one 2 ns step.
+* The clocked part still stalled at ss_cold with chgtol 1e-14, so this deck lowers it again.
+.option chgtol=3e-15
 .param tstart=1u
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
 
