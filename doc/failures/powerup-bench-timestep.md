@@ -25,11 +25,13 @@ Tighter Newton tolerances stop at the same instant, because they leave the accep
 The earlier stall near 0.75 V of supply during the ramp came where the vntol 1e-4 run stops, as the comparator's enable latch (hold2 and hold2b) resolves from its power-up state. With the gain-boosted OTA and chgtol 1e-14, the power-up deck stopped there again at ss_cold (0.625 us, 0.71 V of supply). Nothing moves during the ramp, so ngspice had grown its step to the 2 ns maximum and crossed the latch flip in one step.
 
 ## Fix
-Partly fixed. The whole-section decks include benches/common/transient.sp, which sets chgtol back to the kit default of 1e-14 C together with KLU and reltol 2e-3. The power-up deck keeps a 0.5 ns maximum step, so that the latch flip during the ramp is crossed in short steps. Gear and the 1e9 ohm node shunt came out of the power-up deck, and the clock sources keep their 100 ohm and the 50 fF line loads. The clock drive was never the problem.
+The whole-section decks include benches/common/transient.sp, which sets chgtol back to the kit default of 1e-14 C together with KLU and reltol 2e-3. The power-up deck keeps a 0.5 ns maximum step, so that the latch flip during the ramp is crossed in short steps. Gear and the 1e9 ohm node shunt came out of the power-up deck, and the clock sources keep their 100 ohm and the 50 fF line loads. The clock drive was never the problem.
 
 With these settings and the gain-boosted OTA, every start-up and ring-down run at the four corners ran to the end, and so did the power-up runs at tt, ss_hot and ff_hot (doc/failures/bias-vsum-settling.md). The power-up deck at ss_cold still stops, now at 2.472 us, on a clock edge after the ramp. The attempts so far:
 
 1. First cut: clock line loads of 50 fF, gear and a 1e9 ohm node shunt. Stops at 1.315 us at ss_cold and ss_hot.
 2. chgtol 3e-14 with a 2 ns step. Power-up runs through at ss_cold and ss_hot with the first-cut OTA, but the ring-down at ss_cold stops at 1.509 us.
 3. chgtol 1e-14 with a 0.5 ns step. Every deck runs through except the power-up deck at ss_cold with the gain-boosted OTA (2.472 us).
-ATTEMPT4
+4. chgtol 3e-15 in the power-up deck alone, with the 0.5 ns step. A copy of the ss_cold deck runs to the end and reads settle_us 0.45, and so does one with chgtol 1e-14 and reltol 1e-3. Both took 8.6 min on a heavily shared machine.
+
+The deck now carries the fourth setting. The power-up runs of the other corners in doc/failures/bias-vsum-settling.md were made before it.
