@@ -9,7 +9,7 @@ The vsum branch now runs at 40 uA, with four sinks, a replica four times as wide
 | Corner | settle_us | vsum alone | output common mode alone | Deck |
 |---|---|---|---|---|
 | tt | 0.52 | 0.52 | 0.45 | 2 ns step, commit 042632c |
-| ss_cold | 0.45 | | | 0.5 ns step, chgtol 3e-15, a copy of the signoff deck |
+| ss_cold | 0.45 | 0.42 | 0.45 | 0.5 ns step, chgtol 3e-15, a copy of the signoff deck |
 | ss_hot | 0.52 | 0.35 | 0.52 | 2 ns step, commit 042632c |
 | ff_hot | 1.01 | 0.77 | 1.01 | 2 ns step, commit 042632c |
 
