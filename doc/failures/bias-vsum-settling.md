@@ -8,9 +8,9 @@ The vsum branch now runs at 40 uA, with four sinks, a replica four times as wide
 
 | Corner | settle_us | vsum alone | output common mode alone | Deck |
 |---|---|---|---|---|
-| tt | 0.52 | 0.52 | 0.45 | 2 ns step, commit 042632c |
-| ss_cold | 0.45 | 0.42 | 0.45 | 0.5 ns step, chgtol 3e-15, a copy of the signoff deck |
-| ss_hot | 0.52 | 0.35 | 0.52 | 2 ns step, commit 042632c |
-| ff_hot | 1.01 | 0.77 | 1.01 | 2 ns step, commit 042632c |
+| tt | 0.52 | 0.52 | 0.45 | 2 ns step, chgtol 1e-14, commit 042632c |
+| ss_cold | 0.45 | 0.42 | 0.45 | 0.5 ns step, chgtol 3e-15, commit f821bf0 |
+| ss_hot | 0.45 | | | 0.5 ns step, chgtol 3e-15, commit f821bf0 |
+| ff_hot | 0.77 | | | 0.5 ns step, chgtol 3e-15, commit f821bf0 |
 
-The first column is `signoff sim signoff/curlew_if.toml powerup` at each corner, schematic, and the other two are scripts/settle.tcl run on the same records with one node each. vocm settles before the clocks start at every corner. At ff_hot the output common mode, which the switched-capacitor CMFB corrects by about a sixth in each slot, now sets the power-up time.
+The first column is `signoff sim signoff/curlew_if.toml powerup` at each corner, schematic, and the other two are scripts/settle.tcl run on the records with one node each (at ss_cold on a copy of the same deck, which gave the same 0.45 us). vocm settles before the clocks start at every corner. The output common mode, which the switched-capacitor CMFB corrects by about a sixth in each slot, now sets the power-up time at most corners.

@@ -34,4 +34,4 @@ With these settings and the gain-boosted OTA, every start-up and ring-down run a
 3. chgtol 1e-14 with a 0.5 ns step. Every deck runs through except the power-up deck at ss_cold with the gain-boosted OTA (2.472 us).
 4. chgtol 3e-15 in the power-up deck alone, with the 0.5 ns step. A copy of the ss_cold deck runs to the end and reads settle_us 0.45, and so does one with chgtol 1e-14 and reltol 1e-3. Both took 8.6 min on a heavily shared machine.
 
-The deck now carries the fourth setting. The power-up runs of the other corners in doc/failures/bias-vsum-settling.md were made before it.
+The deck now carries the fourth setting, and `signoff sim` of it on commit f821bf0 ran to the end at ss_cold, ss_hot and ff_hot (settle_us 0.45, 0.45 and 0.77). At tt it was last run with the third setting.

@@ -40,7 +40,7 @@ With the gain-boosted OTA (commit 042632c), `signoff sim` took these times while
 |---|---|---|---|---|---|
 | startup | 13.0 min | 13.8 min | 14.0 min | 14.5 min | 10 min |
 | ringdown | 4.1 min | 3.9 min | 4.0 min | 3.7 min | 5 min |
-| powerup | 5.1 min | stopped at 4.6 min | 5.3 min | 4.7 min | 3 min |
+| powerup | 5.1 min | 8.1 min | 7.4 min | 7.4 min | 3 min |
 | gain | 16.3 min | | | | 10 min |
 
-The power-up runs at tt, ss_hot and ff_hot used a 2 ns step (commit 042632c) and the one at ss_cold a 0.5 ns step (commit 7d523ee). The start-up, ring-down and power-up runs finish within 15 minutes, and the ring-down meets its aim. The gain run at tt took 16.3 minutes and misses the 15-minute limit on a machine this busy. The power-up bench misses its 3-minute aim, because it simulates 2.5 us of clocked section to show 0.5 us of settled record after a settling time of up to 2 us. Start-up misses its 10-minute aim at every corner, because three quarters of each run is model evaluation at about 2,800 timepoints per microsecond, and the search alone needs 3.75 us.
+The power-up run at tt used a 2 ns step and chgtol 1e-14 (commit 042632c), and the others the 0.5 ns step and chgtol 3e-15 of commit f821bf0, with the machine busier still (load average 11). The start-up, ring-down and power-up runs finish within 15 minutes, and the ring-down meets its aim. The gain run at tt took 16.3 minutes and misses the 15-minute limit on a machine this busy. The power-up bench misses its 3-minute aim, because it simulates 2.5 us of clocked section to show 0.5 us of settled record after a settling time of up to 2 us. Start-up misses its 10-minute aim at every corner, because three quarters of each run is model evaluation at about 2,800 timepoints per microsecond, and the search alone needs 3.75 us.
