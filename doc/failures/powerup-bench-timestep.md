@@ -27,7 +27,7 @@ The earlier stall near 0.75 V of supply during the ramp came where the vntol 1e-
 ## Fix
 The whole-section decks include benches/common/transient.sp, which sets chgtol back to the kit default of 1e-14 C together with KLU and reltol 2e-3. The power-up deck keeps a 0.5 ns maximum step, so that the latch flip during the ramp is crossed in short steps. Gear and the 1e9 ohm node shunt came out of the power-up deck, and the clock sources keep their 100 ohm and the 50 fF line loads. The clock drive was never the problem.
 
-With these settings and the gain-boosted OTA, every start-up and ring-down run at the four corners ran to the end, and so did the power-up runs at tt, ss_hot and ff_hot (doc/failures/bias-vsum-settling.md). The power-up deck at ss_cold still stops, now at 2.472 us, on a clock edge after the ramp. The attempts so far:
+With these settings and the gain-boosted OTA, every start-up and ring-down run at the four corners ran to the end, and so did the power-up runs at tt, ss_hot and ff_hot (doc/failures/bias-vsum-settling.md). The power-up deck at ss_cold still stopped with that setting, at 2.472 us on a clock edge after the ramp. The attempts:
 
 1. First cut: clock line loads of 50 fF, gear and a 1e9 ohm node shunt. Stops at 1.315 us at ss_cold and ss_hot.
 2. chgtol 3e-14 with a 2 ns step. Power-up runs through at ss_cold and ss_hot with the first-cut OTA, but the ring-down at ss_cold stops at 1.509 us.
