@@ -53,16 +53,14 @@ iproben 0 sumn dc 0 ac 0
 * The summing nodes and the CMFB node hold charge only, so the bench sets
 * their DC through inductors that are open over the AC sweep. The summing
 * nodes sit at vsum with the output difference servoed to zero, and the
-* CMFB node is servoed to put the output common mode at vocm plus an offset
-* that the output-range sweep moves.
+* CMFB node is servoed to put the output common mode at vocm.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
 lservop servop fbp 1e8
 lservon servon fbn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
-vlevel level vocm dc 0
-ecm servocm vload average level 20
+ecm servocm vload average vocm 20
 lservocm servocm xota.cmfb 1e8
 
 * light load, same loop without the capture bank and the next section's C1
@@ -94,13 +92,17 @@ lservocml servocml xotal.cmfb 1e8
 .nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
 .nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
 .nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
+.nodeset v(xota.fnp)=0.15 v(xota.fnn)=0.15 v(xota.fnr)=0.15 v(xota.bnt)=0.65 v(xota.bnm)=0.55 v(xota.vrefn)=0.16
+.nodeset v(xota.fdp)=0.8 v(xota.fdn)=0.8 v(xota.fdr)=0.8 v(xota.bpt)=0.4 v(xota.bpm)=0.4 v(xota.vrefp)=0.8
 .nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xotal.cmfb)=0.33
 .nodeset v(xotal.np)=0.16 v(xotal.nn)=0.16 v(xotal.gcnp)=0.5 v(xotal.gcnn)=0.5
 .nodeset v(xotal.dp)=0.8 v(xotal.dn)=0.8 v(xotal.gcpp)=0.4 v(xotal.gcpn)=0.4
+.nodeset v(xotal.fnp)=0.15 v(xotal.fnn)=0.15 v(xotal.fnr)=0.15 v(xotal.bnt)=0.65 v(xotal.bnm)=0.55 v(xotal.vrefn)=0.16
+.nodeset v(xotal.fdp)=0.8 v(xotal.fdn)=0.8 v(xotal.fdr)=0.8 v(xotal.bpt)=0.4 v(xotal.bpm)=0.4 v(xotal.vrefp)=0.8
 
 .control
 set num_threads=1
-save sump sumn fbp fbn outp outn vocm vprobep#branch vproben#branch
+save sump sumn fbp fbn outp outn vprobep#branch vproben#branch
 save sumpl sumnl fbpl fbnl outpl outnl vprobepl#branch vprobenl#branch
 ac dec 20 1e4 1e10
 
@@ -146,64 +148,5 @@ let dc_gain_db = a0_db
 let loop_gain_db = loop0_db
 let feedback_factor = 10^((loop0_db - a0_db) / 20)
 print pm_deg pm_heavy_deg pm_light_deg ugf_heavy_mhz ugf_light_mhz dc_gain_db loop_gain_db feedback_factor
-
-* output range
-* The heavy copy's output common mode is stepped in 20 mV steps and the
-* differential gain is read at 10 kHz at each level. The range is where the
-* gain stays within 6 dB of its peak.
-op
-let vocm_now = v(vocm)
-set vocm_text = "$&vocm_now"
-setplot const
-let vocm_v = $vocm_text
-let offsets = vector(41) * 0.02 - 0.4
-let levels = offsets + vocm_v
-let gains = vector(41)
-alter @vprobep[acmag] = 0.5
-alter @vproben[acmag] = -0.5
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-let k = 0
-while k < 41
-  alter vlevel dc = offsets[k]
-  ac lin 1 1e4 1e4
-  let gains[k] = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-  let k = k + 1
-end
-setplot const
-let peak = vecmax(gains)
-let floor_db = peak - 6
-let top = 0
-let k = 0
-while k < 41
-  if gains[k] = peak
-    let top = k
-  end
-  let k = k + 1
-end
-* interpolate the -6 dB crossing on each side of the peak
-let out_low_v = levels[0]
-let k = top
-while k > 0
-  if gains[k - 1] < floor_db
-    let out_low_v = levels[k - 1] + (floor_db - gains[k - 1]) / (gains[k] - gains[k - 1]) * 0.02
-    let k = 0
-  else
-    let k = k - 1
-  end
-end
-let out_high_v = levels[40]
-let k = top
-while k < 40
-  if gains[k + 1] < floor_db
-    let out_high_v = levels[k] + (gains[k] - floor_db) / (gains[k] - gains[k + 1]) * 0.02
-    let k = 40
-  else
-    let k = k + 1
-  end
-end
-let out_peak_db = peak
-
-print out_low_v out_high_v out_peak_db vocm_v
 .endc
 .end
