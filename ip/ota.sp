@@ -17,8 +17,8 @@ xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a 
 xcasn outn gcpn dn dn sg13_lv_pmos w=96u l=0.5u ng=24 $ as xcasp
 
 * nMOS cascodes, gates from the booster
-xcnp outp gcnp np vss sg13_lv_nmos w=48u l=0.5u ng=12 $ boosted, so short; wide for a low saturation voltage
-xcnn outn gcnn nn vss sg13_lv_nmos w=48u l=0.5u ng=12 $ as xcnp
+xcnp outp gcnp np vss sg13_lv_nmos w=96u l=1u ng=24 $ 96 um^2: at 24 um^2 its flicker noise raised the output noise tenfold at tt
+xcnn outn gcnn nn vss sg13_lv_nmos w=96u l=1u ng=24 $ as xcnp
 
 * nMOS loads, gates on the CMFB node
 xldp np cmfb vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 48 um^2 and 1 um long, so their share of the offset stays small
