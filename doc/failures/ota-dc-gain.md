@@ -13,7 +13,7 @@ The DC gain from dmloop (`signoff sim signoff/curlew_if.toml dmloop --corner COR
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | DC gain before (dB) | 43.3 | 46.7 | 37.5 | 37.9 |
-| DC gain now (dB) | 70.3 | 72.4 | 58.3 | 61.6 |
+| DC gain now (dB) | 71.0 | 72.8 | 59.3 | 63.1 |
 
 The boosters draw about 0.5 mA more: the OTA and bias block take 0.90 mA at tt instead of 0.39 mA (operating point of the loop bench, schematic), about 0.6 mW more at 1.2 V against the 5 mW limit. The main branch still carries about 150 uA per side.
 
@@ -23,7 +23,7 @@ The range was measured with a development copy of the loop bench that steps the 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | before, 6 dB below the peak (V) | 0.285 to 0.731 | 0.250 to 0.681 | 0.328 to 0.640 | 0.334 to 0.781 |
-| now, 6 dB below the lower of the peak and 50 dB (V) | 0.198 to 0.792 | 0.183 to 0.737 | 0.257 to 0.645 | 0.259 to 0.829 |
-| now, 6 dB below the peak (V) | 0.271 to 0.694 | 0.242 to 0.643 | 0.305 to 0.587 | 0.326 to 0.763 |
+| now, 6 dB below the lower of the peak and 50 dB (V) | 0.199 to 0.788 | 0.182 to 0.737 | 0.259 to 0.646 | 0.261 to 0.830 |
+| now, 6 dB below the peak (V) | 0.279 to 0.676 | 0.249 to 0.605 | 0.312 to 0.577 | 0.330 to 0.755 |
 
-A boosted stage droops slowly from 70 dB towards the top of its range, so 6 dB below its own peak is still 53 to 67 dB there, far more gain than the unboosted OTA had at its centre. Measured against the same floor (6 dB below 50 dB, or below the peak where that is lower), the new range is wider at both ends in every corner. By the stricter peak-relative reading the top end is 20 to 50 mV lower than before, which matters if vocm and the kick taps are moved up.
+A boosted stage droops slowly from 70 dB towards the top of its range, so 6 dB below its own peak is still 54 to 71 dB there, far more gain than the unboosted OTA had at its centre. Measured against the same floor (6 dB below 50 dB, or below the peak where that is lower), the new range is wider at both ends in every corner. By the stricter peak-relative reading the top end is 25 to 75 mV lower than before, which matters if vocm and the kick taps are moved up.
