@@ -17,7 +17,7 @@ xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a 
 xcasn outn gcpn dn dn sg13_lv_pmos w=96u l=0.5u ng=24 $ as xcasp
 
 * nMOS cascodes, gates from the booster
-xcnp outp gcnp np vss sg13_lv_nmos w=96u l=1u ng=24 $ 96 um^2: at 24 um^2 its flicker noise raised the output noise tenfold at tt
+xcnp outp gcnp np vss sg13_lv_nmos w=96u l=1u ng=24 $ long for output resistance; at 48 um by 0.5 um the light-load margin was 3 degrees lower
 xcnn outn gcnn nn vss sg13_lv_nmos w=96u l=1u ng=24 $ as xcnp
 
 * nMOS loads, gates on the CMFB node
