@@ -5,3 +5,5 @@ With the boosted cascodes the noise bench printed 464 uVrms at tt against the 20
 
 ## Fix
 Not fixed in the noise bench. A development copy of the deck with the three behavioural servos replaced by the loop benches' controlled sources (edmp, edmn and ecm with its averaging resistors) found the right operating point at tt (outputs at vocm, 0.516 V) and gave 120 uVrms of whole-band readout-phase output noise at tt, against 110 uVrms for the unboosted OTA in the same deck (schematic). That is the input to the estimate, before folding and the kT/C terms.
+
+On the committed sizing the noise bench gives 56.3 uVrms at ss_cold, 111.9 at ss_hot and 125.3 at ff_hot, each on a correct operating point, against 93.3 at ss_hot and 103.7 at ff_hot for the unboosted OTA in the first whole run (estimates, schematic).
