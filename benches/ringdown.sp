@@ -5,6 +5,10 @@ Curlew-IF ring-down at a fixed damping code (reset code 16), logic held in reset
 .include benches/common/next_section.sp
 .include ip/curlew_if.sp
 
+* A ring-down at -40 C with code 14 at ss stopped on a clock edge with chgtol 1e-14, so this
+* deck lowers it again, as the power-up deck does.
+.option chgtol=3e-15
+
 * The search logic holds the code while reset is low, so the bench drives the code
 * and the idle controls through the section's own logic-input buffers.
 .param code=16

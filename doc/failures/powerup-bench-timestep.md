@@ -35,3 +35,5 @@ With these settings and the gain-boosted OTA, every start-up and ring-down run a
 4. chgtol 3e-15 in the power-up deck alone, with the 0.5 ns step. A copy of the ss_cold deck runs to the end and reads settle_us 0.45, and so does one with chgtol 1e-14 and reltol 1e-3. Both took 8.6 min on a heavily shared machine.
 
 The deck now carries the fourth setting, and `signoff sim` of it on commit f821bf0 ran to the end at ss_cold, ss_hot and ff_hot (settle_us 0.45, 0.45 and 0.77). At tt it was last run with the third setting.
+
+The ring-down at the other temperature extreme, which the startup bench runs with the code of its search, stopped the same way at ss_hot with the gain-boosted OTA: ss devices at -40 C with code 14 stopped at 1.543 us with chgtol 1e-14, and also with a 0.5 ns maximum step. A copy of that deck with chgtol 3e-15 ran to the end in 5.1 min and read Q 28.78 (schematic, on the section of the four-corner startup run of commit b267755). The ring-down deck therefore carries chgtol 3e-15 as well.
