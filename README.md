@@ -19,31 +19,52 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/curlew_if.toml BENCH --corner CORNER` or from the whole `signoff run signoff/curlew_if.toml` named in the last column. The model is not built yet, so no figure comes from it. A whole-circuit figure uses method trap at reltol 1e-3 (see doc/failures/section-bench-run-time.md); the ring-down bench at tt read Q 1% higher at reltol 1e-3 than at 1e-4 in a development run.
+Every figure below comes from the schematic. The OTA is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), and the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md).
 
-"Run 1" is the whole `signoff run signoff/curlew_if.toml` of commit f13ea42 with eight runs at once on 8 cores. In that run the post commands of the startup and gain benches failed on unquoted arguments, so the q, gain and code figures marked (w) were computed by the same scripts (scripts/ringdown.tcl, scripts/gain.tcl) on that run's wave files, with the arguments that the configuration now gives them. Every other figure is as run 1 printed it. The clean-clone CI run of commit 55dcbb6 (`.ci/run`, whole `signoff run` on 8 cores, 27 minutes) printed every figure of the table through the benches' own post commands, with the same values, and ended SIGNOFF OPEN with every failing row on the pending list. (w2): ngspice stopped with 'timestep too small' on a phi1 edge, so the run gave no figure (doc/failures/powerup-bench-timestep.md).
+RESULTS_TABLE
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|
-| cal_cycles, at most 128 cycles | 107.1 | 107.1 | 107.1 | 107.1 | startup, run 1 |
-| q_trimmed, 25.2 to 30.8 | 28.43 (w) | 27.86 (w) | 27.94 (w) | 28.18 (w) | startup, run 1 |
-| trimmed code | 12 | 14 | 10 | 10 | startup, run 1 |
-| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 26.43 | 26.89 | 25.56 | 25.80 | ringdown, run 1 |
-| Q of the fs/8 mode at code 16, printed | 8.86 | 9.01 | 8.58 | 8.66 | ringdown, run 1 |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.693 | 10.698 | ringdown, run 1 |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.56 (w) | | | | gain, run 1 |
-| power_tt, at most 5 mW | 0.527 | | | | gain, run 1 |
-| pm_differential, at least 60 deg | 84.9 | 85.4 | 86.1 | 85.0 | dmloop, run 1 |
-| pm_common_mode, at least 60 deg | 108.0 | 94.4 | 122.9 | 140.9 | cmloop, run 1 |
-| noise, at most 200 uVrms (an estimate) | 85.8 | | 93.3 | 103.7 | noise, run 1 |
-| powerup, at most 2 us | 0.42 | no figure (w2) | no figure (w2) | 1.78 | powerup, one signoff sim at each corner on the committed deck |
-| OTA DC gain (budget 50 dB), printed | 43.3 dB | 46.7 dB | 37.5 dB | 37.9 dB | dmloop, run 1 |
-| summing nodes during the search, printed | 0.29 to 0.64 V | 0.19 to 0.56 V | 0.24 to 0.54 V | 0.39 to 0.77 V | startup, run 1 |
+## Mismatch
 
-The gain loss of 0.56 dB at tt and the untrimmed Q of 25.6 to 26.9 against 28 both come from the OTA's DC gain of 37 to 47 dB, below its 50 dB budget (doc/failures/ota-dc-gain.md). The search takes the Q loss out; the gain loss stays.
+Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-Bench times in run 1, each with seven other runs on the machine: startup 16.1 min at tt, 14.4 at ss_cold, 24.2 at ss_hot and 15.1 at ff_hot; gain 15.5 min at tt; ringdown 5.8 to 6.8 min; powerup about 7 min. In the CI run startup took 16.1 to 24.6 min and gain 16.8 min. Startup at tt, ss_hot and ff_hot and gain at tt miss the 15-minute aim, and the whole run took 24 to 25 minutes of simulation.
+The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_trip --corner tt --samples 30`, commit 0fd5db2) misses its share of the Q budget. The band for the trip ratio is 0.4961 to 0.5175 (the 2.6% of Q for the comparator offset and 0.5% for the divider around D = 0.507), and 20 of the 30 samples lie outside it, with a sigma of at least 0.0154 against about 0.003. Four redesigns were tried (doc/failures/comparator-mismatch-offset.md). Meeting the share needs an offset-stored comparator or one whose latch sits behind a preamplifier with real gain.
 
+The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 8459290, gain-boosted OTA) has a sigma of 2.09 mV, -6.40 to 6.13 mV at 3 sigma against the 6 mV budget. Through the ring-down (0.27 Vos) that is 1.4% of Q against 1.3%. The first-cut OTA gave 1.40 mV sigma. The boosters' fold sources add most of the difference (doc/failures/ota-offset-boosters.md).
+
+The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples) was run on the merge of commits 9b1bd2c and 042632c, whose OTA still had 48 x 0.5 um nMOS cascodes (now 96 x 1 um), and took 41 minutes with four runs at once on a shared machine. Every sample trimmed into 25.2 to 30.8. The comparator's offset shows as a spread of five codes.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| code | 14 | 17 | 14 | 12 | 14 | 14 | 16 | 16 |
+| Q after trim | 28.59 | 27.22 | 28.53 | 29.78 | 28.72 | 28.84 | 27.63 | 27.83 |
+| V1 (V) | 0.342 | 0.330 | 0.341 | 0.341 | 0.340 | 0.345 | 0.332 | 0.336 |
+
+Without mismatch the same section trimmed to code 16 at tt, so the offset moved the code by -4 to +1 and the Q by -1.9% to +7.4% of the nominal 27.74.
+
+## Crossings
+
+CROSSINGS_TABLE
+
+## Q budget
+
+The search trims Q to 28 within 10%. The table keeps the plan's shares and sets the figures of this design beside them. Systematic terms add, random terms (offsets, noise) add as root sum of squares.
+
+| Term | Share of Q | This design | Source |
+|---|---|---|---|
+| SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 13% at 3 sigma, with the divider | comparator_trip, 30 samples (above) |
+| OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.4% | ota_offset, 30 samples (above) |
+| divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
+| comparator node droop over 16 slots at ff_hot | 0.5% | 0.21 mV of droop against 0.5 mV | comparator at ff_hot, commit 0fd5db2 |
+| noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
+| kick and charge injection | 1.0% | inside the trimmed-Q figures | startup |
+| settling leak between the two modes | 1.1% | within 0.7% | ringdown, q against 3 q_fs8 |
+| ring-down measurement | 0.5% | within 0.04% on known answers | tests/test_measurements.tcl |
+| simulator tolerance of the whole-section decks | 1.0% (added) | Q reads 0.47% low against reltol 1e-4 | ringdown at tt, doc/failures/section-bench-run-time.md |
+| sum, systematic and random apart | 8.6% | | |
+| sum of every term, against 10% | 10.3% | | |
+
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is now a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The comparator offset is the term that breaks the budget in fact, and the whole-section mismatch run shows the trimmed Q moving by up to 7.4% with it.
 
 ## Running
 
@@ -57,7 +78,7 @@ Run the tests, then `signoff run` on every configuration in signoff/, as CI does
 
     make ci
 
-`make test` runs only the measurement tests, `make bench BENCH=ringdown CORNER=ss_cold` runs one bench at one corner, and `make review` repeats the design-review runs outside sign-off.
+`make test` runs only the measurement tests, `make bench BENCH=ringdown CORNER=ss_cold` runs one bench at one corner, and `make review` repeats the design-review runs outside sign-off. Two longer runs stay outside CI: `make mismatch` runs the whole section's search on 8 fixed-seed mismatch samples at tt (review/mismatch.toml), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the signed-off corners leave out (review/crossings.toml). Both write build/review/NAME.txt.
 
 ## Ports
 
@@ -83,7 +104,7 @@ In ngspice the analog section is `curlew_if` (ip/curlew_if.sp) with the search l
 | ip/resonator.sp | C1 of 230.9 fF plus trim per path and side, six C2 banks of 1.81 pF per side, nMOS summing-side switches, bootstrapped output-side switches, a capture bus per side with store, clear (quench) and kick switches and its own phie-timed switch to vsum |
 | ip/trim_array.sp | binary 5-bit array of 2 x 2 um cap_cmim units, switched on the summing plate |
 | ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd |
-| ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB |
+| ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB, both cascode pairs gain-boosted by a folded-cascode booster for each side, 0.2 pF on each output |
 | ip/bias.sp | OTA references, vsum that follows the pMOS threshold, vocm and the kick taps from an rppd string, reservoir capacitors |
 | ip/comparator.sp | charge-redistribution divider (D = Ca/Cb), pMOS-input StrongARM, SR latch |
 | ip/phase_decoder.sp | bank flip-flop and switch drives from the kit's standard cells |
@@ -96,8 +117,14 @@ While rst_n is low the code is 16 and the section filters. Once rst_n rises the 
 
 ## Measurements
 
-The ring-down Q, the centre gain and the power-up settling time are our own measurements (scripts/ringdown.tcl, scripts/gain.tcl, scripts/settle.tcl), tested by tests/test_measurements.tcl and tests/test_settle.tcl on signals with known answers. The ring-down fits the output samples at phie fall with a fourth-order linear recursion and reads Q and frequency from its poles, so it reports the 3fs/8 resonance (q, f0_mhz) and the fs/8 one (q_fs8) separately. The gain is the steady amplitude of the output samples at phie fall over that of the input at the same instants, with the tone's build-up fitted and left out. The held output seen by an analyser carries the zero-order hold as well, sin(3 pi/8)/(3 pi/8) or -2.1 dB at f0. The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl, tested on an RC case whose answer is kT/C), because ngspice has no periodic noise analysis.
+The ring-down Q, the centre gain and the power-up settling time are our own measurements (scripts/ringdown.tcl, scripts/gain.tcl, scripts/settle.tcl), tested by tests/test_measurements.tcl and tests/test_settle.tcl on signals with known answers. The ring-down fits the output samples at phie fall with a fourth-order linear recursion and reads Q and frequency from its poles, so it reports the 3fs/8 resonance (q, f0_mhz) and the fs/8 one (q_fs8) separately.
+
+The gain is the steady amplitude of the output samples at phie fall over that of the input at the same instants. The tone is still building up when the window opens, so the output samples are fitted with the section's own fourth-order recursion driven by the tone, and the steady response at the tone's frequency is taken from that fit. The build-up then rings at the section's poles, as it does in the circuit, whatever the tone's frequency. The held output seen by an analyser carries the zero-order hold as well, sin(3 pi/8)/(3 pi/8) or -2.1 dB at f0.
+
+The startup bench is a command (scripts/startup.tcl). It runs the search deck with signoff's corner header and cell netlist, reads the code that the search found, and then runs the ring-down deck with that code at the other end of the temperature range: 125 C after a search at tt or a cold corner, -40 C after a hot one. That ring-down gives q_drift, so each corner searches once. tests/test_startup.tcl checks how the command builds its decks and reads the code.
+
+The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner with the gain-boosted OTA (16 at tt, 14 at ss_hot and ff_hot, in the four-corner startup run of the merge of commits 9b1bd2c and 042632c), given in the bench's post command. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not built yet: the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows), the logic's own bench, reset test and flow, the OTA layout, and the four planted faults. Two rules wait for that work. The model takes the comparator, divider and OTA offsets from a fixed-seed mismatch run into its search and holds the trimmed Q to 25.2 to 30.8. The corner work runs the ring-down at each temperature extreme with the code that the search found at the other, held to the same limits. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch, the gain-boosted OTA's offset, the bench times and the simulator tolerance against the Q budget. Not built yet: the OTA layout (so both loop rows and every whole-section figure are from the schematic), the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and three of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) is in, aimed at the comparator_trip row. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
