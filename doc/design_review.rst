@@ -51,16 +51,18 @@ Findings of the first review
      - serious
      - A voltage divider before the comparator is loaded by the latch's input capacitance.
      - Charge-redistribution divider, D = Ca/Cb whatever the latch's input capacitance.
-     - comparator bench at every corner prints trip_ratio. Development runs of the same bench: 0.5051 at tt, 0.5051 at ss_cold and 0.5032 at ff_hot against D = 0.507, and comparator at ss_hot: 0.5056. The bench has no sign-off row, so ``make review`` runs it.
+     - Project row ``comparator_trip`` at every corner, 0.4961 to 0.5175 (comparator_trip,
+       V2 one slot after V1): 0.5038, 0.5059, 0.5059 and 0.5038 at tt, ss_cold, ss_hot and
+       ff_hot (commit 0fd5db2). The 16-slot comparator bench gave 0.4971 at ff_hot.
    * - 5
      - serious
      - An nMOS early switch on a summing node near 0.72 V has no gate drive at ss_cold.
      - pMOS-input OTA with the summing nodes at vsum. vsum now follows the pMOS threshold
        (0.36 V at ss_cold, 0.48 V at tt, 0.63 V at ff_hot) to keep the OTA's headroom, which
        leaves 0.78 V of drive at ss_cold, just under the 0.8 V rule.
-     - switch_ron at ss_cold: early 157 ohm, track 353, C1 readout 353, C2 readout 204,
-       capture 91, trim bits 1.0 to 9.4 kohm, all at vsum = 0.3 V. At vsum = 0.36 V the
-       summing-side switches rise by about 45%.
+     - switch_ron at ss_cold, at the bias block's vsum of 0.361 V (commit 0fd5db2): early
+       221 ohm, track and C1 readout 509, C2 readout 289, capture 126, trim bits 1.5 to
+       14.7 kohm. See row 21.
    * - 6
      - serious
      - A CMOS transmission gate on an output net is off at ss_cold.
@@ -82,9 +84,10 @@ Findings of the first review
      - serious
      - The Q budget left out the OTA offset and the noise on V1 and V2.
      - Both added to the budget, input pair of at least 8 um^2.
-     - A fixed-seed mismatch run of the search is not run yet (pending
-       ``review_calibration_mismatch``). The OTA offset alone: 30 samples at tt give
-       1.4 mV sigma, 4.2 mV at 3 sigma, in a development run of the OTA.
+     - ``make mismatch``, 8 samples of the whole section's search at tt (README): every
+       sample trimmed into 25.2 to 30.8, Q 27.22 to 29.78 with codes 12 to 17. The rows
+       ``ota_offset`` (2.09 mV sigma with the boosted OTA, 6.40 mV at 3 sigma, unmet) and
+       ``comparator_trip_mismatch`` (unmet) carry the two offsets.
    * - 10
      - serious
      - A 1 x 1 um trim unit is below the cap_cmim minimum.
@@ -146,15 +149,17 @@ Cases of the second reading
      - A fixed-seed mismatch run of comparator, divider and OTA, with the offsets fed into
        the model's search and its trimmed Q held to 25.2 to 30.8, is the rule for the model
        when it is built.
-     - Not built yet, listed as ``review_calibration_mismatch`` in signoff/pending.
+     - The comparator with its divider is a 30-sample row (``comparator_trip_mismatch``,
+       unmet: trip-ratio sigma of at least 0.0154 against about 0.003), the OTA offset
+       another (``ota_offset``), and ``make mismatch`` runs the whole section's search on
+       8 samples, all inside 25.2 to 30.8. The model's search fed with those offsets is not
+       built yet (``review_calibration_mismatch`` in signoff/pending).
    * - C
      - Q is never checked at a temperature other than that of the power-up trim.
      - The ring-down at each temperature extreme with the code found at the other, held to
        25.2 to 30.8, is the rule for the corner work.
-     - Started, not finished. ringdown at ss_hot with code 14, the code that the search
-       found at ss_cold in run 1: Q 26.41. ringdown at ss_cold with code 10, found at
-       ss_hot: ngspice stopped on a phi1 edge, no figure. Listed as
-       ``review_trim_temperature_drift`` in signoff/pending.
+     - The project row ``q_drift`` (row 17 of the next table) takes the ring-down at the
+       other extreme with the code found, at every corner.
 
 Findings on the first cut
 -------------------------
@@ -172,6 +177,71 @@ is a repair, with the run that covers it.
      - Failing case
      - Fix
      - Covered by, with result
+   * - 16
+     - serious
+     - The OTA's DC gain was 37.5 dB at 125 C and 46.7 dB at -40 C, so the loss per pass
+       moved by 0.9% with temperature and a section trimmed cold lost about 5% of Q hot.
+     - Both cascode pairs are gain-boosted, each side by one folded-cascode booster shared
+       by both halves, with references copied from the bias block's replicas inside the OTA.
+       A fixed 0.2 pF on each output keeps the light-load margin (doc/failures/ota-dc-gain.md).
+     - Project row ``ota_dc_gain`` on dmloop, at least 50 dB at every corner. dmloop (signoff
+       sim, commit 7764386): 71.0, 72.8, 59.3 and 63.1 dB at tt, ss_cold, ss_hot and ff_hot.
+       The CI run's figures are in the README.
+   * - 17
+     - serious
+     - The trim runs once, at power-up, and nothing measured Q after the temperature moves.
+     - The startup bench is a command that runs the search and then the ring-down at the
+       other temperature extreme with the code found (scripts/startup.tcl).
+     - Project row ``q_drift`` at every corner. Four-corner startup run of the merge of
+       commits 9b1bd2c and 042632c: 27.33 at 125 C after tt, 27.05 at 125 C after ss_cold,
+       28.76 at -40 C after ff_hot. After ss_hot the ring-down at -40 C stopped on a clock
+       edge, and a copy of that deck with chgtol 3e-15 read 28.78.
+   * - 18
+     - serious
+     - powerup stopped with 'timestep too small' on a phi1 edge at ss_cold and ss_hot.
+     - The named node was only the first in ngspice's list. The charge floor chgtol of
+       1e-13 C was three times a boosted switch gate's charge, so ngspice crossed the booster
+       edges in 0.3 ns steps. The whole-section decks now run at chgtol 1e-14, the power-up
+       and ring-down decks at 3e-15, and the vsum branch at 40 uA
+       (doc/failures/powerup-bench-timestep.md, doc/failures/bias-vsum-settling.md).
+     - powerup at every corner: settle_us 0.45 at ss_cold and ss_hot and 0.77 at ff_hot
+       (commit f821bf0), 0.52 at tt (commit 042632c). No deck of the CI run stopped.
+   * - 19
+     - serious
+     - The kick taps sagged, so V1 was 0.23 V instead of 0.34 V.
+     - The reference string draws 150 uA, so each tap has under 2 kohm behind it, and vocm
+       sits at 0.40 vdd, the middle of the first-cut OTA's range. The gain-boosted OTA's range
+       is wider at both ends measured against the same gain floor, and was not used to move
+       vocm again.
+     - startup prints v1_v, out_min_v and out_max_v. Startup at commit 042632c: V1 0.333,
+       0.316, 0.317 and 0.355 V at tt, ss_cold, ss_hot and ff_hot, outputs within 0.22 to
+       0.67 V with the switching edges.
+   * - 20
+     - serious
+     - The OTA noise on an output sample is captured with it, so its gain at f0 is 1/(1-a),
+       not a/(1-a), and C1 was taken at code 16.
+     - Terms corrected, C1 at the trimmed code, the resonance averaged over the band, the
+       unshaped output-sampling term dropped (doc/failures/noise-estimate-ota-gain.md).
+     - noise bench; tests/test_noise_estimate.tcl against a charge recursion in Tcl (pass,
+       within 1%). With the first-cut OTA the estimate rose from 85.8, 93.4 and 103.9 uV to
+       92.8, 101.0 and 112.4 uV at tt, ss_hot and ff_hot.
+   * - 21
+     - serious
+     - switch_ron held vsum at 0.3 V, below the bias block's 0.36 to 0.63 V.
+     - The bench takes vsum and vocm from the bias block and runs at every corner. No switch
+       missed its budget, so none was resized (doc/failures/switch_ron-vsum-level.md).
+     - Project rows ``switch_settling`` (largest time constant over its budget, at most 1)
+       and ``track_ron`` (at most 1 kohm). switch_ron (commit 0fd5db2): 0.34, 0.41, 0.45
+       and 0.33 of the budget and 277, 347, 375 and 274 ohm at tt, ss_cold, ss_hot and
+       ff_hot.
+   * - 22
+     - minor
+     - The loop benches modelled only the heavy load of phie high.
+     - dmloop and cmloop run the heavy and the light load side by side and print the lower
+       margin as pm_deg (doc/failures/ota-boosted-light-load-margin.md).
+     - pm_differential and pm_common_mode at every corner. dmloop (commit 7764386): heavy
+       83.9 to 85.2 and light 71.9 to 77.1 degrees. cmloop: heavy 84.6 to 109.4 and light
+       76.7 to 108.1 degrees.
    * - 23
      - minor
      - Row 2 explained the Q shortfall at code 16 with the 125 C gain. With the loop gain of
