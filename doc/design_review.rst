@@ -86,7 +86,8 @@ Findings of the first review
      - Both added to the budget, input pair of at least 8 um^2.
      - ``make mismatch``, 8 samples of the whole section's search at tt (README): every
        sample trimmed into 25.2 to 30.8, Q 27.22 to 29.78 with codes 12 to 17. The rows
-       ``ota_offset`` (2.09 mV sigma with the boosted OTA, 6.40 mV at 3 sigma, unmet) and
+       ``ota_offset`` (1.73 mV sigma with the final boosted OTA, -5.25 to 5.16 mV at 3
+       sigma, met; 2.09 mV with its first nMOS cascodes) and
        ``comparator_trip_mismatch`` (unmet) carry the two offsets.
    * - 10
      - serious

@@ -21,7 +21,27 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 Every figure below comes from the schematic. The OTA is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), and the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md).
 
-RESULTS_TABLE
+"Run P" is the four-corner startup run of the merge of commits 9b1bd2c and 042632c (gain-boosted OTA with 48 x 0.5 um nMOS cascodes). "S" marks `signoff sim` runs of single benches on the commits named.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
+|---|---|---|---|---|---|
+| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, run P |
+| q_trimmed, 25.2 to 30.8 | 27.74 | 27.78 | 27.92 | 28.34 | startup, run P |
+| trimmed code | 16 | 16 | 14 | 14 | startup, run P |
+| q_drift, 25.2 to 30.8 (project row) | 27.33 at 125 C | 27.05 at 125 C | 28.78 at -40 C | 28.76 at -40 C | startup, run P; ss_hot from a copy of its deck with chgtol 3e-15 |
+| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.70 | 27.78 | 27.05 | 27.47 | ringdown, S at 042632c |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.12 | | | | gain, S at 042632c |
+| power_tt, at most 5 mW | 1.36 | | | | gain, S at 042632c |
+| pm_differential, at least 60 deg, lower of both loads | 73.6 | 76.4 | 76.9 | 71.7 | dmloop, S at 0f01218 |
+| pm_common_mode, at least 60 deg, lower of both loads | 86.4 | 76.7 | 93.2 | 108.1 | cmloop, S at 7764386 |
+| ota_dc_gain, at least 50 dB (project row) | 70.9 | 72.9 | 59.4 | 62.6 | dmloop, S at 0f01218 |
+| powerup, at most 2 us | 0.52 | 0.45 | 0.45 | 0.77 | powerup, S at 042632c (tt) and f821bf0 |
+| noise, at most 200 uVrms (an estimate) | 100.7 | | 124.8 | 140.7 | noise, S at 0f01218, C1 at the first cut's codes |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5038 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, S at 0fd5db2 |
+| switch_settling, at most 1 (project row) | 0.34 | 0.41 | 0.45 | 0.33 | switch_ron, S at 0fd5db2 |
+| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, S at 0fd5db2 |
+| V1 of the search, budget 0.34 V, printed | 0.333 | 0.316 | 0.317 | 0.355 | startup, run P |
+
 
 ## Mismatch
 
@@ -29,7 +49,7 @@ Each mismatch run draws every device of the kit's mismatch library with signoff'
 
 The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_trip --corner tt --samples 30`, commit 0fd5db2) misses its share of the Q budget. The band for the trip ratio is 0.4961 to 0.5175 (the 2.6% of Q for the comparator offset and 0.5% for the divider around D = 0.507), and 20 of the 30 samples lie outside it, with a sigma of at least 0.0154 against about 0.003. Four redesigns were tried (doc/failures/comparator-mismatch-offset.md). Meeting the share needs an offset-stored comparator or one whose latch sits behind a preamplifier with real gain.
 
-The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 8459290, gain-boosted OTA) has a sigma of 2.09 mV, -6.40 to 6.13 mV at 3 sigma against the 6 mV budget. Through the ring-down (0.27 Vos) that is 1.4% of Q against 1.3%. The first-cut OTA gave 1.40 mV sigma. The boosters' fold sources add most of the difference (doc/failures/ota-offset-boosters.md).
+The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 0f01218, gain-boosted OTA with 96 x 1 um nMOS cascodes) has a sigma of 1.73 mV, -5.25 to 5.16 mV at 3 sigma against the 6 mV budget. Through the ring-down (0.27 Vos) that is 1.1% of Q against 1.3%. With the 48 x 0.5 um nMOS cascodes of the first boosted version the sigma was 2.09 mV and the row missed (doc/failures/ota-offset-boosters.md), and the first-cut OTA gave 1.40 mV.
 
 The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples) was run on the merge of commits 9b1bd2c and 042632c, whose OTA still had 48 x 0.5 um nMOS cascodes (now 96 x 1 um), and took 41 minutes with four runs at once on a shared machine. Every sample trimmed into 25.2 to 30.8. The comparator's offset shows as a spread of five codes.
 
@@ -43,7 +63,19 @@ Without mismatch the same section trimmed to code 16 at tt, so the offset moved 
 
 ## Crossings
 
-CROSSINGS_TABLE
+`make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit 0f01218 with four runs at once (20 minutes). The ring-down there still had chgtol 1e-14, and its stall at slow_cold_bcs is the one that chgtol 3e-15 mends in the signed-off decks (rerun below).
+
+| Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switches, largest share / boot Ron | powerup settle | ringdown q, f0 |
+|---|---|---|---|---|---|---|---|
+| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 73.5 deg / 71.7 dB | 85.1 deg | 0.5051, 0.15 mV | 0.38 / 394 ohm | 0.49 us | stopped, see below |
+| slow_hot_bcs | ss, 1.14 V, 125 C, bcs | 74.2 deg / 56.7 dB | 110.3 deg | 0.5051, 0.19 mV | 0.41 / 412 ohm | 0.66 us | 26.86, 10.695 MHz |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 72.2 deg / 60.2 dB | 107.7 deg | 0.5032, 0.22 mV | 0.36 / 331 ohm | 0.66 us | 27.19, 10.698 MHz |
+| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 75.2 deg / 64.1 dB | 90.9 deg | 0.5037, 0.20 mV | 0.39 / 309 ohm | 0.59 us | 27.28, 10.697 MHz |
+| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 74.5 deg / 75.6 dB | 75.1 deg | 0.4502, fails | 0.30 / 212 ohm | 0.59 us | 27.87, 10.699 MHz |
+
+The comparator breaks at fast_cold_wcs. Its held nodes sit near 0.6 V instead of 0.17 to 0.27 V and it trips at 0.450, far outside 0.4961 to 0.5175. It is not mended yet and is listed in signoff/pending (crossing_comparator_fast_cold). Every other block holds its rows at every crossing.
+
+The ring-down at slow_cold_bcs, rerun with chgtol 3e-15 on commit 0f01218 and the ring-down deck of the next commit, ran to the end: q 27.68, f0 10.699 MHz.
 
 ## Q budget
 
@@ -53,7 +85,7 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 |---|---|---|---|
 | SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
 | comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 13% at 3 sigma, with the divider | comparator_trip, 30 samples (above) |
-| OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.4% | ota_offset, 30 samples (above) |
+| OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.1% | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
 | comparator node droop over 16 slots at ff_hot | 0.5% | 0.21 mV of droop against 0.5 mV | comparator at ff_hot, commit 0fd5db2 |
 | noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
@@ -127,4 +159,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch, the gain-boosted OTA's offset, the bench times and the simulator tolerance against the Q budget. Not built yet: the OTA layout (so both loop rows and every whole-section figure are from the schematic), the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and three of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) is in, aimed at the comparator_trip row. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch, the comparator at the fast and cold crossing, the bench times and the simulator tolerance against the Q budget. Not built yet: the OTA layout (so both loop rows and every whole-section figure are from the schematic), the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and three of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) is in, aimed at the comparator_trip row. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
