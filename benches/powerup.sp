@@ -39,8 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vsum) v(xdut.vocm) v(outp) v(outn) v(phie) vsupply#branch
-tran 1n 3.5u 0 0.5n
-meas tran idle_current avg vsupply#branch from=3u to=3.5u
+tran 1n 2.5u 0 0.5n
+meas tran idle_current avg vsupply#branch from=2u to=2.5u
 let idle_ua = -idle_current * 1e6
 print idle_ua
 let outcm = (v(outp) + v(outn)) / 2

@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn)
-tran 0.5n 2.2u 0 2n
+tran 0.5n 1.7u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -79,7 +79,10 @@ Findings of the first review
      - serious
      - One bench with search, tone and ring-down would run far past the CI aim.
      - startup (search and its ring-down) and gain (search and tone, tt only) are separate.
-     - bench times in the README. Run 1: startup 14.4 to 24.2 min, gain 15.5 min, so three startup corners and the gain bench miss the 15-minute aim (``bench_time`` in signoff/pending).
+     - bench times in the README. In the clean-clone CI run of commit 6248a81 the search of
+       startup took about 14.5 min at every corner and its drift ring-down about 5 more,
+       gain 21.3 min and powerup 7.3 to 8.4 min, with eight runs on 8 cores. gain misses the
+       15-minute limit and powerup its 3-minute aim (``bench_time`` in signoff/pending).
    * - 9
      - serious
      - The Q budget left out the OTA offset and the noise on V1 and V2.
