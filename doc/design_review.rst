@@ -79,9 +79,9 @@ Findings of the first review
      - serious
      - One bench with search, tone and ring-down would run far past the CI aim.
      - startup (search and its ring-down) and gain (search and tone, tt only) are separate.
-     - bench times in the README. In the clean-clone CI run of commit 6248a81 the search of
-       startup took about 14.5 min at every corner and its drift ring-down about 5 more,
-       gain 21.3 min and powerup 7.3 to 8.4 min, with eight runs on 8 cores. gain misses the
+     - bench times in the README. In the clean-clone CI run of commit 854f14c the search of
+       startup took 13.7 to 14.7 min and its drift ring-down 3.5 to 3.9 more, gain 18.8 min
+       and powerup 4.6 to 5.0 min, with up to eight runs on 8 cores. gain misses the
        15-minute limit and powerup its 3-minute aim (``bench_time`` in signoff/pending).
    * - 9
      - serious

@@ -21,46 +21,47 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 Every figure below comes from the schematic. The OTA is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), and the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md).
 
-"CI 1" is the clean-clone `.ci/run` of commit 6248a81 with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. "Run P" is the four-corner startup run of the merge of commits 9b1bd2c and 042632c (gain-boosted OTA with 48 x 0.5 um nMOS cascodes).
+"CI 2" is the clean-clone `.ci/run` of commit 854f14c with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. "CI 1", of commit 6248a81, gave the same figures except where its longer power-up and ring-down decks are named. "Run P" is the four-corner startup run of the merge of commits 9b1bd2c and 042632c (gain-boosted OTA with 48 x 0.5 um nMOS cascodes).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
 |---|---|---|---|---|---|
-| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 1 |
-| q_trimmed, 25.2 to 30.8 | 27.73 | 27.77 | 27.79 | 28.31 | startup, CI 1 |
+| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 2 |
+| q_trimmed, 25.2 to 30.8 | 27.73 | 27.77 | 27.79 | 28.31 | startup, CI 2 |
 | trimmed code | 16 | 16 | 14 | 14 | startup, run P |
-| q_drift, 25.2 to 30.8 (project row) | 27.30 at 125 C | 26.92 at 125 C | 28.77 at -40 C | 28.76 at -40 C | startup, CI 1 |
-| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.73 | 27.77 | 26.92 | 27.36 | ringdown, CI 1 |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.699 | 10.698 | 10.695 | 10.698 | ringdown, CI 1 |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.10 | | | | gain, CI 1 |
-| power_tt, at most 5 mW | 1.36 | | | | gain, CI 1 |
-| pm_differential, at least 60 deg, lower of both loads | 73.6 | 76.4 | 76.9 | 71.7 | dmloop, CI 1 |
-| pm_common_mode, at least 60 deg, lower of both loads | 85.1 | 75.9 | 91.9 | 105.7 | cmloop, CI 1 |
-| ota_dc_gain, at least 50 dB (project row) | 70.9 | 72.9 | 59.4 | 62.6 | dmloop, CI 1 |
-| powerup, at most 2 us | 0.49 | 0.45 | 0.45 | 0.73 | powerup, CI 1 |
-| noise, at most 200 uVrms (an estimate) | 100.6 | | 124.7 | 140.6 | noise, CI 1 |
-| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5038 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, CI 1 |
-| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4911 to 0.5229, 20 of 30 outside | | | | comparator_trip, CI 1, unmet |
-| ota_offset, within 6 mV at 3 sigma (project row) | -5.25 to 5.16 | | | | ota_offset, CI 1 |
-| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 1 |
-| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 1 |
+| q_drift, 25.2 to 30.8 (project row) | 27.31 at 125 C | 26.93 at 125 C | 28.77 at -40 C | 28.76 at -40 C | startup, CI 2 |
+| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.73 | 27.77 | 26.93 | 27.36 | ringdown, CI 2 |
+| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.699 | 10.698 | 10.695 | 10.698 | ringdown, CI 2 |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.10 | | | | gain, CI 2 |
+| power_tt, at most 5 mW | 1.36 | | | | gain, CI 2 |
+| pm_differential, at least 60 deg, lower of both loads | 73.6 | 76.4 | 76.9 | 71.7 | dmloop, CI 2 |
+| pm_common_mode, at least 60 deg, lower of both loads | 85.1 | 75.9 | 91.9 | 105.7 | cmloop, CI 2 |
+| ota_dc_gain, at least 50 dB (project row) | 70.9 | 72.9 | 59.4 | 62.6 | dmloop, CI 2 |
+| powerup, at most 2 us | 0.49 | 0.45 | 0.45 | 0.87 (0.73 in CI 1) | powerup, CI 2 |
+| noise, at most 200 uVrms (an estimate) | 100.6 | | 124.7 | 140.6 | noise, CI 2 |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5038 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, CI 2 |
+| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4911 to 0.5229, 20 of 30 outside | | | | comparator_trip, CI 2, unmet |
+| ota_offset, within 6 mV at 3 sigma (project row) | -5.25 to 5.16 | | | | ota_offset, CI 2 |
+| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 2 |
+| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 2 |
 | V1 of the search, budget 0.34 V, printed | 0.333 | 0.316 | 0.317 | 0.355 | startup, run P |
 
-q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.92. The noise row takes C1 at the codes in the table, and its OTA term (90 to 129 uV) dominates. The planted fault (Ca and Cb swapped in the comparator's divider) failed the comparator_trip row, as it must.
+q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.93. The power-up figure at ff_hot moved from 0.73 to 0.87 us when the deck was shortened, because the settling time is counted against the value at the end of the record. The noise row takes C1 at the codes in the table, and its OTA term (90 to 129 uV) dominates. The planted fault (Ca and Cb swapped in the comparator's divider) failed the comparator_trip row, as it must.
 
 ## CI run
 
-CI 1 took 21.9 minutes on 8 cores, and its simulation took 165 CPU-minutes (9,924 s of user time under `signoff run`), over the 150 CPU-minutes that keep CI within two hours on a 2-core machine. The longest runs, each with seven others on the machine:
+CI 2 took 19.4 minutes on 8 cores, and its simulation took 140 CPU-minutes (8,409 s of user time under `signoff run` of the section and 12 s for the OTA's configuration), under the 150 CPU-minutes that keep CI within two hours on a 2-core machine. CI 1 took 21.9 minutes and 165 CPU-minutes, and the power-up and ring-down decks were then shortened to 2.5 and 1.7 us, where their measurements end. The longest runs of CI 2, each with up to seven others on the machine, in minutes:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | CPU-minutes |
 |---|---|---|---|---|---|
-| startup (search, then the drift ring-down) | 19.2 | 20.2 | 19.2 | 20.0 | 78.7 |
-| powerup | 8.4 | 7.9 | 7.8 | 7.3 | 31.4 |
-| gain | 21.3 | | | | 21.3 |
-| ringdown | 5.2 | 5.3 | 5.0 | 4.9 | 20.3 |
-| comparator_trip, 4 corners and 30 samples, 0.4 to 0.6 min each | | | | | 16.5 |
+| startup, the search | 13.9 | 14.7 | 13.7 | 14.7 | |
+| startup, the drift ring-down | 3.5 | 3.5 | 3.9 | 3.6 | 71.5 in all |
+| gain | 18.8 | | | | 18.8 |
+| powerup | 5.0 | 4.9 | 4.6 | 4.7 | 19.2 |
+| ringdown | 3.6 | 4.0 | 3.7 | 3.6 | 14.8 |
+| comparator_trip, 4 corners and 30 samples, about 0.5 min each | | | | | 16.6 |
 | every other bench | | | | | under 2 |
 
-The search takes about 14.5 minutes of each startup run and the drift ring-down about 5, no more than the ringdown bench. gain misses its 15-minute limit and powerup its 3-minute aim, and both are on signoff/pending (bench_time). CI_TWO
+The drift ring-down adds no more than the ringdown bench takes. gain misses its 15-minute limit, and the search of startup and powerup miss their aims of 10 and 3 minutes. Both are on signoff/pending (bench_time).
 
 ## Mismatch
 
