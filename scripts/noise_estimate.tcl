@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Output noise estimate of one Curlew-IF section, from the noise bench
 package require Tcl 8.6
+package require cmdline
 
 namespace eval noise_estimate {
     variable boltzmann 1.380649e-23
@@ -139,17 +140,17 @@ proc noise_estimate::total {terms} {
 # The trim code comes from --code, or from the --codes table at the corner
 # named by --corner or SIGNOFF_CORNER.
 proc noise_estimate::pick_code {options} {
-    if {[dict exists $options --code]} {
-        set code [dict get $options --code]
-    } elseif {[dict exists $options --codes]} {
-        if {[dict exists $options --corner]} {
-            set corner [dict get $options --corner]
-        } elseif {[info exists ::env(SIGNOFF_CORNER)]} {
+    if {[dict get $options code] ne ""} {
+        set code [dict get $options code]
+    } elseif {[dict get $options codes] ne ""} {
+        set corner [dict get $options corner]
+        if {$corner eq "" && [info exists ::env(SIGNOFF_CORNER)]} {
             set corner $::env(SIGNOFF_CORNER)
-        } else {
+        }
+        if {$corner eq ""} {
             error "--codes needs --corner or SIGNOFF_CORNER"
         }
-        set table [dict get $options --codes]
+        set table [dict get $options codes]
         if {[llength $table] % 2 || ![dict exists $table $corner]} {
             error "no trim code for corner '$corner' in '$table'"
         }
@@ -164,29 +165,18 @@ proc noise_estimate::pick_code {options} {
 }
 
 proc noise_estimate::main {arguments} {
-    set usage "usage: noise_estimate.tcl (--code N | --codes {CORNER N ...} ?--corner NAME?) ?noise.txt?"
-    set options [dict create]
-    set paths {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        if {$word in {--code --codes --corner}} {
-            if {[llength $arguments] == 0} {
-                error "$word needs a value; $usage"
-            }
-            set arguments [lassign $arguments value]
-            dict set options $word $value
-        } elseif {[string match -* $word]} {
-            error "unknown option $word; $usage"
-        } else {
-            lappend paths $word
-        }
-    }
-    if {[llength $paths] == 1} {
-        set path [lindex $paths 0]
-    } elseif {[llength $paths] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+    set usage "(--code N | --codes {CORNER N ...} ?--corner NAME?) ?noise.txt?"
+    set options [cmdline::getoptions arguments {
+        {code.arg   "" "trim code of C1"}
+        {codes.arg  "" "trim code for each corner, as CORNER CODE pairs"}
+        {corner.arg "" "corner to look up in --codes, SIGNOFF_CORNER if not given"}
+    } $usage]
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) noise.txt]
     } else {
-        error "$usage, or set SIGNOFF_DIR"
+        error "usage: noise_estimate.tcl $usage, or set SIGNOFF_DIR"
     }
 
     set code [pick_code $options]
