@@ -2,38 +2,46 @@
 
 CORNER ?= tt
 
-.PHONY: all rtl test startup bench signoff ci review crossings mismatch clean
+.PHONY: all rtl layout layout-png test startup bench signoff ci review crossings mismatch clean
 
 all: rtl test
 
 rtl:
 	tclsh scripts/build_rtl.tcl
 
+# the drawn OTA, build/layout/ota.gds
+layout:
+	tclsh scripts/layout.tcl
+
+# the layout picture in doc/, from a fresh build/layout/ota.gds
+layout-png:
+	tclsh scripts/layout.tcl --png doc/ota_layout.png
+
 test: rtl
 	tclsh tests/run_all.tcl
 
 # main job: the whole section's start-up search and ring-down at one corner
-startup: rtl
+startup: rtl layout
 	tclsh scripts/bench.tcl startup $(CORNER)
 
 # any bench at one corner, e.g. make bench BENCH=ringdown CORNER=ss_cold
-bench: rtl
+bench: rtl layout
 	tclsh scripts/bench.tcl $(BENCH) $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	tclsh scripts/run_signoff.tcl
 
 ci: test signoff
 
 # design-review runs outside sign-off; results go in doc/design_review.rst
-review: rtl
+review: rtl layout
 	tclsh scripts/review.tcl
 
 # corner crossings and the whole section under mismatch, outside CI
-crossings: rtl
+crossings: rtl layout
 	tclsh scripts/sweep.tcl crossings
 
-mismatch: rtl
+mismatch: rtl layout
 	tclsh scripts/sweep.tcl mismatch
 
 clean:

@@ -78,10 +78,10 @@ xcop outp vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 xcon outn vss cap_cmim w=11.5u l=11.5u $ as xcop
 
 * CMFB phase inverters, for the pMOS halves of the switches
-xinva cmab cma vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives 4 switch gates only
-xinvap cmab cma vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xinva
-xinvb cmbb cmb vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xinva
-xinvbp cmbb cmb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xinva
+xinva cmab cma vss vss sg13_lv_nmos w=1u l=0.13u $ drives 4 switch gates, 1 um so that its contacts take a via
+xinvap cmab cma vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice xinva
+xinvb cmbb cmb vss vss sg13_lv_nmos w=1u l=0.13u $ as xinva
+xinvbp cmbb cmb vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xinvap
 
 * sense capacitors
 xccp cmfb outp cap_cmim w=12u l=12u $ 220 fF against 0.75 pF of load gates, top plate on the CMFB node
@@ -116,11 +116,4 @@ xsbfpp vload cmbb bsp vdd sg13_lv_pmos w=8u l=0.13u $ as xsaopp
 xsbfn vload cmb bsn vss sg13_lv_nmos w=4u l=0.13u $ as xsaop
 xsbfnp vload cmbb bsn vdd sg13_lv_pmos w=8u l=0.13u $ as xsaopp
 
-* estimated wire loads
-xwtail tail vdd cparasitic c=10f $ source strap of the pair and tail
-xwdp dp vss cparasitic c=5f $ pair drain to cascode source
-xwdn dn vss cparasitic c=5f $ as xwdp
-xwoutp outp vss cparasitic c=15f $ output across the cascodes and CMFB switches
-xwoutn outn vss cparasitic c=15f $ as xwoutp
-xwcmfb cmfb vss cparasitic c=5f $ load gates to the capacitor plates
 .ends ota
