@@ -74,8 +74,11 @@ xcrst vrst vss cap_cmim w=36u l=36u
 xholdq holding evaluate holdingb vdd vss sg13g2_nor2_1
 xholdqb holdingb en1 holding vdd vss sg13g2_nor2_1
 xrstx rstx phie holdingb en1 vdd vss sg13g2_a21o_1
-xrstp xp rstx vrst vss sg13_lv_nmos w=1u l=0.13u
-xrstn xn rstx vrst vss sg13_lv_nmos w=1u l=0.13u
+* 4 um so the nodes still settle within the V1 slot when the plates start below ground. That
+* step pumps vrst to 0.65 to 0.7 V, where a 1 um switch at ff and -40 C released the nodes
+* 54 mV apart.
+xrstp xp rstx vrst vss sg13_lv_nmos w=4u l=0.13u
+xrstn xn rstx vrst vss sg13_lv_nmos w=4u l=0.13u
 
 * evaluation window
 * The flop samples sv2 on the phie rise, mid-slot, and the window runs from the phie fall of the
