@@ -63,6 +63,19 @@ CI 2 took 19.4 minutes on 8 cores, and its simulation took 140 CPU-minutes (8,40
 
 The drift ring-down adds no more than the ringdown bench takes. gain misses its 15-minute limit, and the search of startup and powerup miss their aims of 10 and 3 minutes. Both are on signoff/pending (bench_time).
 
+## Layout
+
+The OTA is the drawn core (layout/ota.tcl, `make layout`, which writes build/layout/ota.gds). Its devices come from the kit's own Magic generators, and the script places and wires them without a router. The devices sit in sixteen horizontal bands, nMOS below and pMOS above, each band with its own substrate or well tap. A band has one metal3 track for every net that it uses. Sources, drains and bulk taps reach their tracks below the band on metal2 strips, and gates reach theirs above the band on metal1 from the gate bar. Every track runs right to its net's metal4 trunk in a channel beside the bands, and the six MIM capacitors reach their trunks on metal5. The 13 ports are labelled on the top ends of their trunks.
+
+Matching is drawn where the offset and the common mode depend on it:
+- The input pair is four 2-finger pieces per side in one band, in the order dummy A B B A A B B A dummy, inside the n-well of the tail node.
+- The nMOS loads are interleaved A B B A A B B A in one band, and the nMOS and pMOS cascodes in two bands of A B B A each, so that each pair shares its centroid. Each pMOS cascode piece sits in the well of its own source.
+- The CMFB sense capacitors sit side by side at equal size, as do the refresh capacitors.
+
+The layout takes 90.7 by 167.5 um (15,195 um2 of drawn area, as lvs reports it). `signoff run signoff/ota.toml` on commit ee015d9 gave zero DRC errors in the kit's KLayout deck, an LVS match of 66 devices and 13 ports, and a capacitance-only extraction of 2.3 pF of wiring in all, of which 105 to 165 fF sits on each node of the signal path (mostly source to drain strips of the wide devices). The planted layout fault (tests/faults/layout_pair_gates_swapped.patch) swaps the gates of two input-pair pieces, and lvs refuses it. doc/ota_layout.png is drawn by scripts/layout_png.py through `make layout-png` from the GDS of the same commit.
+
+The bias block is not drawn. In signoff/ota.toml the dmloop deck needs it, so signoff holds the OTA's row to the schematic although the OTA in that deck is the extracted one.
+
 ## Mismatch
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
@@ -120,7 +133,7 @@ The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high agains
 
 ## Running
 
-The project needs the `signoff` command (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with XSPICE d_cosim and its Icarus library ivlng.so, Icarus Verilog 13, tclsh 8.6 with tcllib, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Debian packages and checks the rest.
+The project needs the `signoff` command (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with XSPICE d_cosim and its Icarus library ivlng.so, Icarus Verilog 13, Magic, netgen and KLayout (which signoff and the layout script call), tclsh 8.6 with tcllib, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Debian packages and checks the rest.
 
 Set up and run the main job, the whole section's start-up search and ring-down at the typical corner:
 
@@ -157,6 +170,7 @@ In ngspice the analog section is `curlew_if` (ip/curlew_if.sp) with the search l
 | ip/trim_array.sp | binary 5-bit array of 2 x 2 um cap_cmim units, switched on the summing plate |
 | ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd |
 | ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB, both cascode pairs gain-boosted by a folded-cascode booster for each side, 0.2 pF on each output |
+| layout/ota.tcl | the OTA's layout in Magic, from the kit's device generators |
 | ip/bias.sp | OTA references, vsum that follows the pMOS threshold, vocm and the kick taps from an rppd string, reservoir capacitors |
 | ip/comparator.sp | charge-redistribution divider (D = Ca/Cb), pMOS-input StrongARM, SR latch |
 | ip/phase_decoder.sp | bank flip-flop and switch drives from the kit's standard cells |
