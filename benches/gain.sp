@@ -27,14 +27,30 @@ xnext vdd 0 outp outn xdut.track1 xdut.track2 xdut.track3 xdut.sample1 xdut.samp
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 in a deck with XSPICE devices (the d_cosim logic), which
+* doubles the timepoints. We let it take 3. With 7 the search at tt ended on code 15
+* instead of 16, because its last decision there is a near tie.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn) v(done) vsupply#branch
-tran 0.5n 5.0u 0 2n
++ v(lg_t0) v(lg_t1) v(lg_t2) v(lg_t3) v(lg_t4)
+* Done rises at 3.85 us, and the record ends 19 samples later. The build-up fit
+* needs 16, and on the 5 us record it read the same gain within 0.003 dB at 4.6 us.
+tran 0.5n 4.6u 0 2n
 meas tran t_done when v(done)=0.6 rise=1
-meas tran supply_current avg vsupply#branch from=4.0u to=5.0u
+meas tran supply_current avg vsupply#branch from=4.0u to=4.6u
 let power_mw = -supply_current * supply_volts * 1000
 print power_mw
+
+* code that the search left, as the startup bench prints it
+meas tran trim0 find v(lg_t0) at=4.55u
+meas tran trim1 find v(lg_t1) at=4.55u
+meas tran trim2 find v(lg_t2) at=4.55u
+meas tran trim3 find v(lg_t3) at=4.55u
+meas tran trim4 find v(lg_t4) at=4.55u
+let code = (trim0 gt 0.6) + 2 * (trim1 gt 0.6) + 4 * (trim2 gt 0.6) + 8 * (trim3 gt 0.6) + 16 * (trim4 gt 0.6)
+print code
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn) v(done)
 .endc
 .end

@@ -37,3 +37,5 @@ With these settings and the gain-boosted OTA, every start-up and ring-down run a
 The deck now carries the fourth setting, and `signoff sim` of it on commit f821bf0 ran to the end at ss_cold, ss_hot and ff_hot (settle_us 0.45, 0.45 and 0.77). At tt it was last run with the third setting.
 
 The ring-down at the other temperature extreme, which the startup bench runs with the code of its search, stopped the same way at ss_hot with the gain-boosted OTA: ss devices at -40 C with code 14 stopped at 1.543 us with chgtol 1e-14, and also with a 0.5 ns maximum step. A copy of that deck with chgtol 3e-15 ran to the end in 5.1 min and read Q 28.78 (schematic, on the section of the four-corner startup run of commit b267755). The ring-down deck therefore carries chgtol 3e-15 as well.
+
+With chgtol 3e-15 a 2 ns maximum step also ran through the latch flip and the clocked part at all four corners, and it took 12% less time (doc/failures/section-bench-run-time.md, second pass). It moved the ff_hot figure, though. settle_us read 0.733 there against 0.873 in CI 2, while vsum ended only 0.3 mV higher (0.6247 V against 0.6244 V). A slow tail near the edge of the 5 mV band would make the figure this sensitive, but we did not trace it further. The deck therefore keeps the 0.5 ns step.
