@@ -7,8 +7,10 @@ the budgets and the run time of the longest bench. Only faults that a case showe
 A second reading of the plan added three more cases. Each row gives the failing case, what
 the design does about it, and the test or run that covers it with its result.
 
-A run named ``BENCH at CORNER`` is ``signoff sim signoff/curlew_if.toml BENCH --corner CORNER``
-on the schematic, as ``make bench BENCH=... CORNER=...`` runs it. ``make review`` repeats the
+A run named ``BENCH at CORNER`` is ``signoff sim signoff/curlew_if.toml BENCH --corner CORNER``,
+as ``make bench BENCH=... CORNER=...`` runs it. Runs from commit ee015d9 on simulate the OTA
+extracted from its layout and the other blocks as schematics, and earlier runs are schematic
+throughout. ``make review`` repeats the
 runs that are not sign-off rows.
 
 Findings of the first review
@@ -52,8 +54,9 @@ Findings of the first review
      - A voltage divider before the comparator is loaded by the latch's input capacitance.
      - Charge-redistribution divider, D = Ca/Cb whatever the latch's input capacitance.
      - Project row ``comparator_trip`` at every corner, 0.4961 to 0.5175 (comparator_trip,
-       V2 one slot after V1): 0.5038, 0.5059, 0.5059 and 0.5038 at tt, ss_cold, ss_hot and
-       ff_hot (commit 0fd5db2). The 16-slot comparator bench gave 0.4971 at ff_hot.
+       V2 one slot after V1): 0.5059, 0.5059, 0.5059 and 0.5038 at tt, ss_cold, ss_hot and
+       ff_hot with the 4 um node reset switches (commit 8ef45e5). The 16-slot comparator bench
+       gave 0.4976 at ff_hot.
    * - 5
      - serious
      - An nMOS early switch on a summing node near 0.72 V has no gate drive at ss_cold.
@@ -126,8 +129,10 @@ Findings of the first review
      - minor
      - Leakage droops V1 over 16 slots at ff_hot; a 0.42 V kick left 31 mV of headroom.
      - Droop budget of 0.5 mV; kick of 0.4 V differential.
-     - comparator at ff_hot prints droop_mv. A development run gave 0.217 mV at ff_hot, 0.146 mV at tt, and comparator at ss_hot gave 0.180 mV. The kick reaches only 0.28 V
-       (V1 0.23 V), see doc/failures/bias-kick-tap-sag.md.
+     - comparator prints droop_mv. With the 4 um node reset switches (commit 8ef45e5) it gave
+       0.249 mV at ff_hot, 0.136 mV at tt and 0.176 mV at ss_hot, and at most 0.324 mV at the
+       fast and hot crossings. The kick is back at its budget (row 19 of the findings on the
+       first cut).
 
 Cases of the second reading
 ---------------------------
