@@ -14,7 +14,7 @@ set sweeps {
     mismatch {
         config review/mismatch.toml
         benches {search}
-        options {--corner tt --samples 8 -j 4}
+        options {--corner tt --samples 8 -j 8}
     }
 }
 
