@@ -96,19 +96,19 @@ Without mismatch the same section trimmed to code 16 at tt, so the offset moved 
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit 0f01218 with four runs at once (20 minutes). The ring-down there still had chgtol 1e-14, and its stall at slow_cold_bcs is the one that chgtol 3e-15 mends in the signed-off decks (rerun below).
+`make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit a866d69 (the OTA extracted, the comparator with its 4 um node reset switches, the other blocks schematic) with four runs at once, in 17.9 minutes.
 
-| Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switches, largest share / boot Ron | powerup settle | ringdown q, f0 |
+| Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switch_settling / boot Ron | powerup settle | ringdown q, f0 |
 |---|---|---|---|---|---|---|---|
-| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 73.5 deg / 71.7 dB | 85.1 deg | 0.5051, 0.15 mV | 0.38 / 394 ohm | 0.49 us | stopped, see below |
-| slow_hot_bcs | ss, 1.14 V, 125 C, bcs | 74.2 deg / 56.7 dB | 110.3 deg | 0.5051, 0.19 mV | 0.41 / 412 ohm | 0.66 us | 26.86, 10.695 MHz |
-| fast_hot_low | ff, 1.14 V, 125 C, bcs | 72.2 deg / 60.2 dB | 107.7 deg | 0.5032, 0.22 mV | 0.36 / 331 ohm | 0.66 us | 27.19, 10.698 MHz |
-| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 75.2 deg / 64.1 dB | 90.9 deg | 0.5037, 0.20 mV | 0.39 / 309 ohm | 0.59 us | 27.28, 10.697 MHz |
-| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 74.5 deg / 75.6 dB | 75.1 deg | 0.4502, fails | 0.30 / 212 ohm | 0.59 us | 27.87, 10.699 MHz |
+| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 71.8 deg / 71.6 dB | 88.3 deg | 0.5051, 0.150 mV | 0.38 / 394 ohm | 0.49 us | no operating point, see below |
+| slow_hot_bcs | ss, 1.14 V, 125 C, bcs | 72.4 deg / 56.7 dB | 116.5 deg | 0.5051, 0.189 mV | 0.41 / 412 ohm | 0.66 us | 26.30, 10.692 MHz |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 70.2 deg / 60.2 dB | 112.7 deg | 0.5032, 0.299 mV | 0.36 / 331 ohm | 0.70 us | 26.79, 10.696 MHz |
+| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 73.4 deg / 64.0 dB | 93.9 deg | 0.5037, 0.324 mV | 0.39 / 309 ohm | 0.59 us | 27.00, 10.696 MHz |
+| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 73.0 deg / 75.4 dB | 77.0 deg | 0.5056, 0.128 mV | 0.30 / 212 ohm | 0.56 us | 27.81, 10.699 MHz |
 
-The comparator breaks at fast_cold_wcs. Its held nodes sit near 0.6 V instead of 0.17 to 0.27 V and it trips at 0.450, far outside 0.4961 to 0.5175. It is not mended yet and is listed in signoff/pending (crossing_comparator_fast_cold). Every other block holds its rows at every crossing.
+Every block holds its rows at every crossing, except that the ring-down deck at slow_cold_bcs stops before its first time step. KLU finds no operating point there with the extracted OTA, while the default solver does, and a copy of the deck run with it read q 27.53 and f0 10.698 MHz (doc/failures/ringdown-slow-cold-bcs-operating-point.md). The case is listed in signoff/pending (crossing_ringdown_slow_cold_bcs).
 
-The ring-down at slow_cold_bcs, rerun with chgtol 3e-15 on commit 0f01218 and the ring-down deck of the next commit, ran to the end: q 27.68, f0 10.699 MHz.
+The comparator used to break at fast_cold_wcs. A bench trial that starts with the divider plates below ground pumped the reset reservoir to 0.65 V, and the 1 um node reset switches released the held nodes 54 mV apart, so the 16-slot bench tripped at 0.450. With 4 um switches the nodes settle within the V1 slot (doc/failures/comparator-fast-cold-crossing.md). comparator_trip reads 0.5059 there and the same as before at the signed-off corners, apart from tt, which moved one bisection step to 0.5059.
 
 ## Q budget
 
