@@ -28,9 +28,11 @@ xnext vdd 0 outp outn xdut.track1 xdut.track2 xdut.track3 xdut.sample1 xdut.samp
 .control
 set num_threads=1
 * ngspice drops trtol to 1 in a deck with XSPICE devices (the d_cosim logic), which
-* doubles the timepoints. We let it take 3. With 7 the search at tt ended on code 15
-* instead of 16, because its last decision there is a near tie.
-set xtrtol=3
+* doubles the timepoints. We let it take 2. With 7 the search at tt ended on code 15
+* instead of 16, because its last decision there is a near tie, and with 3 two mismatch
+* samples stopped at 2.417 us with the time step too small
+* (doc/failures/search-deck-mismatch-stall.md).
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn) v(done) vsupply#branch

@@ -213,6 +213,8 @@ is a repair, with the run that covers it.
        edges in 0.3 ns steps. The whole-section decks now run at chgtol 1e-14, the power-up
        and ring-down decks at 3e-15, and the vsum branch at 40 uA
        (doc/failures/powerup-bench-timestep.md, doc/failures/bias-vsum-settling.md).
+       The search decks run with xtrtol 2, because with 3 two samples of the mismatch run
+       stopped at 2.417 us (doc/failures/search-deck-mismatch-stall.md).
      - powerup at every corner: settle_us 0.45 at ss_cold and ss_hot and 0.77 at ff_hot
        (commit f821bf0), 0.52 at tt (commit 042632c). No deck of the CI run stopped.
    * - 19

@@ -19,7 +19,7 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-Every figure below comes from the schematic. The OTA is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), and the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md).
+The OTA is drawn, and every figure marked "CI 3" simulates it extracted from its layout (capacitance only), with the other blocks as schematics. Figures of older runs come from the schematic throughout, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
 
 "CI 2" is the clean-clone `.ci/run` of commit 854f14c with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. "CI 1", of commit 6248a81, gave the same figures except where its longer power-up and ring-down decks are named. "Run P" is the four-corner startup run of the merge of commits 9b1bd2c and 042632c (gain-boosted OTA with 48 x 0.5 um nMOS cascodes).
 
@@ -189,7 +189,7 @@ The gain is the steady amplitude of the output samples at phie fall over that of
 
 The startup bench is a command (scripts/startup.tcl). It runs the search deck with signoff's corner header and cell netlist, reads the code that the search found, and then runs the ring-down deck with that code at the other end of the temperature range: 125 C after a search at tt or a cold corner, -40 C after a hot one. That ring-down gives q_drift, so each corner searches once. tests/test_startup.tcl checks how the command builds its decks and reads the code.
 
-The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner with the gain-boosted OTA (16 at tt, 14 at ss_hot and ff_hot, in the four-corner startup run of the merge of commits 9b1bd2c and 042632c), given in the bench's post command. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
+The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner with the OTA extracted (14 at tt, ss_hot and ff_hot and 16 at ss_cold, in the start-up runs of doc/failures/search-deck-mismatch-stall.md), given in the bench's post command. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
 
 ## Open items
 
