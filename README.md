@@ -84,15 +84,15 @@ The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_
 
 The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 0f01218, gain-boosted OTA with 96 x 1 um nMOS cascodes) has a sigma of 1.73 mV, -5.25 to 5.16 mV at 3 sigma against the 6 mV budget. Through the ring-down (0.27 Vos) that is 1.1% of Q against 1.3%. With the 48 x 0.5 um nMOS cascodes of the first boosted version the sigma was 2.09 mV and the row missed (doc/failures/ota-offset-boosters.md), and the first-cut OTA gave 1.40 mV.
 
-The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples) was run on the merge of commits 9b1bd2c and 042632c, whose OTA still had 48 x 0.5 um nMOS cascodes (now 96 x 1 um), and took 41 minutes with four runs at once on a shared machine. Every sample trimmed into 25.2 to 30.8. The comparator's offset shows as a spread of five codes.
+The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples at tt) was run on commit a254db6, with the OTA extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes. Seven of the eight samples trimmed into 25.2 to 30.8. Sample 2 trimmed to code 10 and Q 30.92, above the limit, and stays in as a listed miss (signoff/pending, mismatch_search_sample_2). The comparator's offset shows as a spread of nine codes.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| code | 14 | 17 | 14 | 12 | 14 | 14 | 16 | 16 |
-| Q after trim | 28.59 | 27.22 | 28.53 | 29.78 | 28.72 | 28.84 | 27.63 | 27.83 |
-| V1 (V) | 0.342 | 0.330 | 0.341 | 0.341 | 0.340 | 0.345 | 0.332 | 0.336 |
+| code | 16 | 10 | 14 | 14 | 16 | 12 | 12 | 18 |
+| Q after trim | 27.64 | 30.92 (miss) | 28.49 | 28.66 | 27.34 | 29.68 | 29.65 | 26.71 |
+| V1 (V) | 0.334 | 0.341 | 0.340 | 0.340 | 0.332 | 0.342 | 0.341 | 0.334 |
 
-Without mismatch the same section trimmed to code 16 at tt, so the offset moved the code by -4 to +1 and the Q by -1.9% to +7.4% of the nominal 27.74.
+Without mismatch the same section trimmed to code 14 at tt (start-up run of doc/failures/search-deck-mismatch-stall.md), so the offset moved the code by -4 to +4 and the Q by -6.6% to +8.1% of the nominal 28.59. On commit 5fba0f9, with xtrtol 3 in the search deck, samples 2 and 3 stopped at 2.417 us; the search decks now run with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md).
 
 ## Crossings
 
@@ -129,7 +129,7 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is now a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The comparator offset is the term that breaks the budget in fact, and the whole-section mismatch run shows the trimmed Q moving by up to 7.4% with it.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is now a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The comparator offset is the term that breaks the budget in fact, and the whole-section mismatch run shows the trimmed Q moving by up to 8.1% with it, and one of its eight samples trimming above 30.8.
 
 ## Running
 
