@@ -42,7 +42,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn)
-tran 0.5n 1.7u 0 2n
+* The ring-down window is 0.75 to 1.35 us, 17 samples. On the CI 3 records of the ringdown and
+* drift decks, cutting the window from 1.65 us to 1.35 us moved Q by 0.05% at most.
+tran 0.5n 1.4u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end
