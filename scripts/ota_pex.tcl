@@ -5,11 +5,14 @@
 #
 # Magic extracts every gate finger as a device of its own, 331 in all against the
 # schematic's 66. The section's decks spend most of their time in the transistor models,
-# so the fingers of one device are merged back into one instance with m set to their
-# count. Fingers are merged when they have the same model, gate, bulk, width and length
-# and the same pair of source and drain nets, in either order. The merged instance takes
-# the mean of their junction areas and perimeters, so that the totals stay Magic's, and
-# the kit's models scale mismatch with m. Every capacitance that Magic extracted is kept.
+# so the fingers of one device are merged back into one instance, written as the
+# schematic writes it: the total width with ng set to the number of fingers. Fingers are
+# merged when they have the same model, gate, bulk, width and length and the same pair of
+# source and drain nets, in either order. The merged instance takes the sums of their
+# junction areas and perimeters, which the kit's model reads as the device's totals when
+# they are given. The kit's mismatch then draws as for the schematic's device of that total
+# width, where m would draw the width and length deviations once for all the fingers.
+# Every capacitance that Magic extracted is kept.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -58,7 +61,9 @@ proc mos_fields {line} {
     foreach key {w l ad as pd ps} {
         if {![dict exists $values $key]} { error "no $key in '$line'" }
     }
-    if {[dict exists $values m]} { error "device already multiplied in '$line'" }
+    foreach key {m ng} {
+        if {[dict exists $values $key]} { error "device already has $key in '$line'" }
+    }
     return [list $name $d $g $s $b $model $values]
 }
 
@@ -115,16 +120,15 @@ proc merge {text} {
             continue
         }
         lassign [dict get $groups $value] name d g s b model values count ad as pd ps
-        set w [dict get $values w]
+        set w [expr {[number [dict get $values w]] * $count}]
         set l [dict get $values l]
         set extra {}
         dict for {k v} $values {
             if {$k ni {w l ad as pd ps}} { lappend extra "$k=$v" }
         }
-        lappend result [format "%s %s %s %s %s %s w=%s l=%s ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu m=%d%s" \
-            $name $d $g $s $b $model $w $l \
-            [expr {$ad / $count * 1e12}] [expr {$as / $count * 1e12}] \
-            [expr {$pd / $count * 1e6}] [expr {$ps / $count * 1e6}] $count \
+        lappend result [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu%s" \
+            $name $d $g $s $b $model [expr {$w * 1e6}] $l $count \
+            [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}] \
             [expr {[llength $extra] ? " [join $extra]" : ""}]]
     }
     return [join $result \n]

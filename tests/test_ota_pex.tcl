@@ -51,22 +51,25 @@ proc expect_value {what text want} {
     check::near "$what over its expected value" [expr {[value $text] / $want}] 1.0 1e-5
 }
 
-# Three fingers with unequal areas, one of them with source and drain the other way round.
-# Sums by hand in the first finger's order: ad 1 + 7 + 2 = 10, as 3 + 5 + 4 = 12,
-# pd 2 + 8 + 3 = 13, ps 4 + 6 + 5 = 15, so the means are 10/3, 4, 13/3 and 5.
+# Three fingers of 4 um with unequal areas, one of them with source and drain the other
+# way round. Sums by hand in the first finger's order: ad 1 + 7 + 2 = 10, as 3 + 5 + 4 = 12,
+# pd 2 + 8 + 3 = 13, ps 4 + 6 + 5 = 15, and the width 12 um over ng = 3.
 check::run merge_fingers {
     set x [instance [merged fingers.spice] X0]
-    if {[dict get $x m] != 3} { error "m is [dict get $x m], expected 3" }
+    if {[dict get $x ng] != 3} { error "ng is [dict get $x ng], expected 3" }
+    if {[dict exists $x m]} { error "the merged device has m" }
     if {[dict get $x d] ne "out" || [dict get $x s] ne "vdd"} { error "terminals moved: $x" }
-    expect_value ad [dict get $x ad] [expr {10e-12 / 3}]
-    expect_value as [dict get $x as] 4e-12
-    expect_value pd [dict get $x pd] [expr {13e-6 / 3}]
-    expect_value ps [dict get $x ps] 5e-6
+    expect_value w [dict get $x w] 12e-6
+    expect_value ad [dict get $x ad] 10e-12
+    expect_value as [dict get $x as] 12e-12
+    expect_value pd [dict get $x pd] 13e-6
+    expect_value ps [dict get $x ps] 15e-6
 }
 check::run merge_keeps_other_gate_apart {
     set text [merged fingers.spice]
     set x [instance $text X3]
-    if {[dict get $x m] != 1} { error "X3 has m [dict get $x m], expected 1" }
+    if {[dict get $x ng] != 1} { error "X3 has ng [dict get $x ng], expected 1" }
+    expect_value w [dict get $x w] 4e-6
     foreach gone {X1 X2} {
         if {![catch {instance $text $gone}]} { error "$gone was not merged" }
     }
@@ -76,16 +79,16 @@ check::run merge_keeps_capacitors {
     if {[string first "C0 out vdd 1.5f" $text] < 0} { error "C0 is gone" }
     if {[string first "X4 out vdd cap_cmim l=12u w=12u" $text] < 0} { error "X4 is gone" }
 }
-# The same fingers with the swapped one first: its drain vdd now takes as 12/3 and the
-# out side 10/3, so each net keeps the same area whichever finger comes first.
+# The same fingers with the swapped one first: its drain vdd now takes 12 and the out
+# side 10, so each net keeps the same area whichever finger comes first.
 check::run merge_swapped_first {
     set x [instance [merged fingers_swapped_first.spice] X1]
-    if {[dict get $x m] != 3} { error "m is [dict get $x m], expected 3" }
+    if {[dict get $x ng] != 3} { error "ng is [dict get $x ng], expected 3" }
     if {[dict get $x d] ne "vdd" || [dict get $x s] ne "out"} { error "terminals moved: $x" }
-    expect_value ad [dict get $x ad] 4e-12
-    expect_value as [dict get $x as] [expr {10e-12 / 3}]
-    expect_value pd [dict get $x pd] 5e-6
-    expect_value ps [dict get $x ps] [expr {13e-6 / 3}]
+    expect_value ad [dict get $x ad] 12e-12
+    expect_value as [dict get $x as] 10e-12
+    expect_value pd [dict get $x pd] 15e-6
+    expect_value ps [dict get $x ps] 13e-6
 }
 check::run merge_missing_file {
     must_fail no_such_netlist.spice
