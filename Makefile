@@ -9,10 +9,9 @@ all: rtl test
 rtl:
 	tclsh scripts/build_rtl.tcl
 
-# the drawn OTA, build/layout/ota.gds, and its extracted netlist with the fingers merged
+# the drawn OTA, build/layout/ota.gds
 layout:
 	tclsh scripts/layout.tcl
-	tclsh scripts/ota_pex.tcl
 
 # the layout picture in doc/, from a fresh build/layout/ota.gds
 layout-png:

@@ -341,17 +341,6 @@ foreach net $ports {
     incr index
 }
 
-# every other net is labelled on its trunk too, so the extraction keeps the schematic's names
-dict for {net extent} $trunk_span {
-    if {$net in $ports} { continue }
-    lassign $extent low high
-    set tx [dict get $trunk_x $net]
-    set half [expr {[dict get $trunk_width $net] / 2.0}]
-    box values [on_grid [expr {$tx - $half}]] [on_grid [expr {$high + 0.3}]] \
-        [on_grid [expr {$tx + $half}]] [on_grid [expr {$high + 0.6}]]
-    label $net c metal4
-}
-
 select top cell
 writeall force
 gds write ota.gds

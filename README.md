@@ -72,9 +72,9 @@ Matching is drawn where the offset and the common mode depend on it:
 - The nMOS loads are interleaved A B B A A B B A in one band, and the nMOS and pMOS cascodes in two bands of A B B A each, so that each pair shares its centroid. Each pMOS cascode piece sits in the well of its own source.
 - The CMFB sense capacitors sit side by side at equal size, as do the refresh capacitors.
 
-Every other net is labelled on its trunk as well, so that the extracted netlist keeps the schematic's net names. The simulated netlist is Magic's own flat, capacitance-only extraction with the fingers of each device merged into one instance of their total width with ng fingers, as the schematic writes it (scripts/ota_pex.tcl, run by `make layout`; build/layout/ota_pex.spice, not committed), because the 325 single-finger devices of the plain extraction made every whole-section deck about 18% slower than the schematic (doc/failures/ci-cpu-time-extracted-ota.md). The merge keeps Magic's total junction areas and perimeters and every extracted capacitance, and both configurations name it as their `extracted` netlist.
+The simulated netlist is signoff's own capacitance-only extraction, in which Magic makes every gate finger a device of its own (325 MOS instances against the schematic's 60). That makes each whole-section deck about 18% slower than with the schematic OTA. Two netlists with the fingers merged back were tried and dropped (doc/failures/ci-cpu-time-extracted-ota.md).
 
-The layout takes 90.7 by 167.5 um (15,195 um2 of drawn area, as lvs reports it). `signoff run signoff/ota.toml` on commit ee015d9 gave zero DRC errors in the kit's KLayout deck, an LVS match of 66 devices and 13 ports, and a capacitance-only extraction of which 105 to 165 fF sits on each node of the signal path (mostly source to drain strips of the wide devices). With the merged netlist, signoff's pex passed with 1,907.7 fF of extracted capacitance in all (signoff's own extraction of the same layout holds 1,904.2 fF). The planted layout fault (tests/faults/layout_pair_gates_swapped.patch) swaps the gates of two input-pair pieces, and lvs refuses it. doc/ota_layout.png is drawn by scripts/layout_png.py through `make layout-png` from the GDS of commit 3af90dc.
+The layout takes 90.7 by 167.5 um (15,195 um2 of drawn area, as lvs reports it). `signoff run signoff/ota.toml` on commit ee015d9 gave zero DRC errors in the kit's KLayout deck, an LVS match of 66 devices and 13 ports, and a capacitance-only extraction of which 105 to 165 fF sits on each node of the signal path (mostly source to drain strips of the wide devices). In CI 3 (the same layout) signoff's pex figure ota.wiring_fF read 1,904 fF of wiring in all. The planted layout fault (tests/faults/layout_pair_gates_swapped.patch) swaps the gates of two input-pair pieces, and lvs refuses it. doc/ota_layout.png is drawn by scripts/layout_png.py through `make layout-png` from the GDS of the same commit.
 
 The bias block is not drawn. In signoff/ota.toml the dmloop deck needs it, so signoff holds the OTA's row to the schematic although the OTA in that deck is the extracted one.
 
