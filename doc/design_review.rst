@@ -216,7 +216,9 @@ is a repair, with the run that covers it.
        The search decks run with xtrtol 2, because with 3 two samples of the mismatch run
        stopped at 2.417 us (doc/failures/search-deck-mismatch-stall.md).
      - powerup at every corner: settle_us 0.45 at ss_cold and ss_hot and 0.77 at ff_hot
-       (commit f821bf0), 0.52 at tt (commit 042632c). No deck of the CI run stopped.
+       (commit f821bf0), 0.52 at tt (commit 042632c). In CI 6 (commit 7410d9d, OTA
+       extracted) settle_us read 0.52, 0.45, 0.52 and 0.73 at tt, ss_cold, ss_hot and ff_hot,
+       and no deck stopped.
    * - 19
      - serious
      - The kick taps sagged, so V1 was 0.23 V instead of 0.34 V.

@@ -19,49 +19,52 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-The OTA is drawn, and every figure marked "CI 3" simulates it extracted from its layout (capacitance only), with the other blocks as schematics. Figures of older runs come from the schematic throughout, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from the clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
+The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Figures of older runs come from the schematic throughout, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
 
-"CI 2" is the clean-clone `.ci/run` of commit 854f14c with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. "CI 1", of commit 6248a81, gave the same figures except where its longer power-up and ring-down decks are named. "Run P" is the four-corner startup run of the merge of commits 9b1bd2c and 042632c (gain-boosted OTA with 48 x 0.5 um nMOS cascodes).
+"CI 6" is the clean-clone `.ci/run` of commit 7410d9d with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
 |---|---|---|---|---|---|
-| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 2 |
-| q_trimmed, 25.2 to 30.8 | 27.73 | 27.77 | 27.79 | 28.31 | startup, CI 2 |
-| trimmed code | 16 | 16 | 14 | 14 | startup, run P |
-| q_drift, 25.2 to 30.8 (project row) | 27.31 at 125 C | 26.93 at 125 C | 28.77 at -40 C | 28.76 at -40 C | startup, CI 2 |
-| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.73 | 27.77 | 26.93 | 27.36 | ringdown, CI 2 |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.699 | 10.698 | 10.695 | 10.698 | ringdown, CI 2 |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.10 | | | | gain, CI 2 |
-| power_tt, at most 5 mW | 1.36 | | | | gain, CI 2 |
-| pm_differential, at least 60 deg, lower of both loads | 73.6 | 76.4 | 76.9 | 71.7 | dmloop, CI 2 |
-| pm_common_mode, at least 60 deg, lower of both loads | 85.1 | 75.9 | 91.9 | 105.7 | cmloop, CI 2 |
-| ota_dc_gain, at least 50 dB (project row) | 70.9 | 72.9 | 59.4 | 62.6 | dmloop, CI 2 |
-| powerup, at most 2 us | 0.49 | 0.45 | 0.45 | 0.87 (0.73 in CI 1) | powerup, CI 2 |
-| noise, at most 200 uVrms (an estimate) | 100.6 | | 124.7 | 140.6 | noise, CI 2 |
-| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5038 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, CI 2 |
-| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4911 to 0.5229, 20 of 30 outside | | | | comparator_trip, CI 2, unmet |
-| ota_offset, within 6 mV at 3 sigma (project row) | -5.25 to 5.16 | | | | ota_offset, CI 2 |
-| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 2 |
-| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 2 |
-| V1 of the search, budget 0.34 V, printed | 0.333 | 0.316 | 0.317 | 0.355 | startup, run P |
+| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 6 |
+| q_trimmed, 25.2 to 30.8 | 28.59 | 27.64 | 27.43 | 28.06 | startup, CI 6 |
+| trimmed code, printed | 14 | 16 | 14 | 14 | startup, CI 6 |
+| q_drift, 25.2 to 30.8 (project row) | 28.02 at 125 C | 26.65 at 125 C | 28.65 at -40 C | 28.73 at -40 C | startup, CI 6 |
+| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.60 | 27.67 | 26.65 | 27.16 | ringdown, CI 6 |
+| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.693 | 10.697 | ringdown, CI 6 |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.14 | | | | gain, CI 6 |
+| power_tt, at most 5 mW | 1.37 | | | | gain, CI 6 |
+| pm_differential, at least 60 deg, lower of both loads | 71.9 | 75.0 | 75.4 | 69.5 | dmloop, CI 6 |
+| pm_common_mode, at least 60 deg, lower of both loads | 88.2 | 78.2 | 95.9 | 110.3 | cmloop, CI 6 |
+| ota_dc_gain, at least 50 dB (project row) | 70.8 | 72.7 | 59.4 | 62.6 | dmloop, CI 6 |
+| powerup, at most 2 us | 0.52 | 0.45 | 0.52 | 0.73 | powerup, CI 6 |
+| noise, at most 200 uVrms (an estimate) | 99.3 | | 121.5 | 135.6 | noise, CI 6 |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5059 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, CI 6, schematic |
+| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4911 to 0.5229, 17 of 30 outside | | | | comparator_trip, CI 6, schematic, unmet |
+| ota_offset, within 6 mV at 3 sigma (project row) | -5.09 to 5.17 | | | | ota_offset, CI 6 |
+| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 6, schematic |
+| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 6, schematic |
+| V1 of the search, budget 0.34 V, printed | 0.341 | 0.316 | 0.314 | 0.355 | startup, CI 6 |
+| output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.29 to 0.64 V | 0.22 to 0.60 V | 0.23 to 0.67 V | startup, CI 6 |
 
-q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.93. The power-up figure at ff_hot moved from 0.73 to 0.87 us when the deck was shortened, because the settling time is counted against the value at the end of the record. The noise row takes C1 at the codes in the table, and its OTA term (90 to 129 uV) dominates. The planted fault (Ca and Cb swapped in the comparator's divider) failed the comparator_trip row, as it must.
+q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.65. The noise row takes C1 at the codes in the table, and its OTA term dominates. The planted circuit fault (Ca and Cb swapped in the comparator's divider) failed the comparator_trip row, and the planted layout fault failed lvs, as they must. With the OTA extracted, the search at tt ends on code 14 where the schematic OTA gave 16 (CI 2); its last decisions at tt are near ties (doc/failures/section-bench-run-time.md).
+
+"CI 2", the clean-clone run of commit 854f14c with the OTA as a schematic, read q_trimmed 27.73, 27.77, 27.79 and 28.31, q_drift 27.31, 26.93, 28.77 and 28.76, pm_differential 73.6, 76.4, 76.9 and 71.7 deg and ota_dc_gain 70.9, 72.9, 59.4 and 62.6 dB at tt, ss_cold, ss_hot and ff_hot, and gain_tt -0.10 dB.
 
 ## CI run
 
-CI 2 took 19.4 minutes on 8 cores, and its simulation took 140 CPU-minutes (8,409 s of user time under `signoff run` of the section and 12 s for the OTA's configuration), under the 150 CPU-minutes that keep CI within two hours on a 2-core machine. CI 1 took 21.9 minutes and 165 CPU-minutes, and the power-up and ring-down decks were then shortened to 2.5 and 1.7 us, where their measurements end. The longest runs of CI 2, each with up to seven others on the machine, in minutes:
+CI 6 took 20.3 minutes on 8 cores. `signoff run` of the section took 9,201 s of user time (153.3 CPU-minutes) and that of the OTA's configuration 55 s, over the 150 CPU-minutes that keep CI within two hours on a 2-core machine; this is on signoff/pending (ci_cpu_time, doc/failures/ci-cpu-time-extracted-ota.md). CI 3 (commit b086bb5) was green too and took 21.5 minutes and 9,801 s. CI 4 (commit 3af90dc) and CI 5 (commit cfb41fb) simulated the OTA from two merged netlists, and failed ota_offset and two decks at ss_cold; that change was taken back. CI 2 took 19.4 minutes and 8,409 s with the OTA as a schematic. The runs of CI 6, each with up to seven others on the machine, in minutes:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | CPU-minutes |
 |---|---|---|---|---|---|
-| startup, the search | 13.9 | 14.7 | 13.7 | 14.7 | |
-| startup, the drift ring-down | 3.5 | 3.5 | 3.9 | 3.6 | 71.5 in all |
-| gain | 18.8 | | | | 18.8 |
-| powerup | 5.0 | 4.9 | 4.6 | 4.7 | 19.2 |
-| ringdown | 3.6 | 4.0 | 3.7 | 3.6 | 14.8 |
-| comparator_trip, 4 corners and 30 samples, about 0.5 min each | | | | | 16.6 |
-| every other bench | | | | | under 2 |
+| startup, the search | 14.3 | 15.1 | 14.1 | 13.9 | |
+| startup, the drift ring-down | 3.8 | 4.1 | 4.0 | 3.7 | 72.9 in all |
+| gain | 14.4 | | | | 14.4 |
+| powerup | 6.9 | 6.7 | 6.5 | 5.7 | 25.9 |
+| ringdown | 3.9 | 4.2 | 4.2 | 4.7 | 17.0 |
+| comparator_trip, 4 corners and 30 samples, about 0.5 min each | | | | | 17.8 |
+| every other bench | | | | | 3.9 |
 
-The drift ring-down adds no more than the ringdown bench takes. gain misses its 15-minute limit, and the search of startup and powerup miss their aims of 10 and 3 minutes. Both are on signoff/pending (bench_time).
+The drift ring-down adds no more than the ringdown bench takes. gain finishes within its 15-minute limit. startup takes 17.7 to 19.2 minutes against its 15-minute limit, and its search and powerup miss their aims of 10 and 3 minutes; these are on signoff/pending (bench_time).
 
 ## Layout
 
@@ -82,9 +85,9 @@ The bias block is not drawn. In signoff/ota.toml the dmloop deck needs it, so si
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_trip --corner tt --samples 30`, commit 0fd5db2) misses its share of the Q budget. The band for the trip ratio is 0.4961 to 0.5175 (the 2.6% of Q for the comparator offset and 0.5% for the divider around D = 0.507), and 20 of the 30 samples lie outside it, with a sigma of at least 0.0154 against about 0.003. Four redesigns were tried (doc/failures/comparator-mismatch-offset.md). Meeting the share needs an offset-stored comparator or one whose latch sits behind a preamplifier with real gain.
+The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_trip --corner tt --samples 30`, commit 0fd5db2) misses its share of the Q budget. The band for the trip ratio is 0.4961 to 0.5175 (the 2.6% of Q for the comparator offset and 0.5% for the divider around D = 0.507), and 20 of the 30 samples lay outside it, with a sigma of at least 0.0154 against about 0.003. With the wider node reset switches, CI 6 (schematic, the comparator holds no OTA) read 0.4911 to 0.5229 with 17 of 30 outside and a sigma of at least 0.0117 (the bisection window clips the extremes). Four redesigns were tried (doc/failures/comparator-mismatch-offset.md). Meeting the share needs an offset-stored comparator or one whose latch sits behind a preamplifier with real gain.
 
-The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 0f01218, gain-boosted OTA with 96 x 1 um nMOS cascodes) has a sigma of 1.73 mV, -5.25 to 5.16 mV at 3 sigma against the 6 mV budget. Through the ring-down (0.27 Vos) that is 1.1% of Q against 1.3%. With the 48 x 0.5 um nMOS cascodes of the first boosted version the sigma was 2.09 mV and the row missed (doc/failures/ota-offset-boosters.md), and the first-cut OTA gave 1.40 mV.
+The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 0f01218, gain-boosted OTA with 96 x 1 um nMOS cascodes) had a sigma of 1.73 mV, -5.25 to 5.16 mV at 3 sigma against the 6 mV budget, on the schematic. With the OTA extracted, CI 6 read -5.09 to 5.17 mV. Through the ring-down (0.27 Vos) that is 1.1% of Q against 1.3%. With the 48 x 0.5 um nMOS cascodes of the first boosted version the sigma was 2.09 mV and the row missed (doc/failures/ota-offset-boosters.md), and the first-cut OTA gave 1.40 mV.
 
 The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples at tt) was run on commit a254db6, with the OTA extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes. Seven of the eight samples trimmed into 25.2 to 30.8. Sample 2 trimmed to code 10 and Q 30.92, above the limit, and stays in as a listed miss (signoff/pending, mismatch_search_sample_2). The comparator's offset shows as a spread of nine codes.
 
@@ -119,7 +122,7 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 | Term | Share of Q | This design | Source |
 |---|---|---|---|
 | SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
-| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 13% at 3 sigma, with the divider | comparator_trip, 30 samples (above) |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 10% at 3 sigma, with the divider (sigma at least 0.0117 in CI 6) | comparator_trip, 30 samples (above) |
 | OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.1% | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
 | comparator node droop over 16 slots at ff_hot | 0.5% | 0.21 mV of droop against 0.5 mV | comparator at ff_hot, commit 0fd5db2 |
@@ -195,4 +198,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch, the comparator at the fast and cold crossing, the bench times and the simulator tolerance against the Q budget. Not built yet: the OTA layout (so both loop rows and every whole-section figure are from the schematic), the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and three of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) is in, aimed at the comparator_trip row. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch (and with it one of the eight whole-section mismatch samples, which trims above 30.8), the ring-down at the slow, cold, bcs crossing (no operating point with KLU), the bench times, CI's CPU time and the simulator tolerance against the Q budget. The OTA configuration's loop row stays open because signoff holds it to the schematic while the bias block in its deck is not drawn (a 'tool:' row). Not built yet: the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and two of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) and the planted layout fault (tests/faults/layout_pair_gates_swapped.patch) are in. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.

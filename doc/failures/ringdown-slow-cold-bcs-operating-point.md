@@ -17,4 +17,4 @@ Copies of the deck that stop after the operating point showed which settings con
 With the default solver the whole deck ran through at slow_cold_bcs with q 27.532 and f0 10.698 MHz. At ss_cold the two solvers read the same Q (27.6658 with KLU, 27.6654 without), and the default solver took 5.8 minutes against 5.0 for KLU.
 
 ## Fix
-Not mended. Dropping KLU from every whole-section deck would add about 17% to their run time and take CI past its 150 CPU-minutes, so the decks keep KLU and the case is listed in signoff/pending (crossing_ringdown_slow_cold_bcs). The signed-off corners find their operating point with KLU.
+Not mended. Dropping KLU from every whole-section deck would add about 17% to their run time, and CI is already over its 150 CPU-minutes (signoff/pending, ci_cpu_time), so the decks keep KLU and the case is listed in signoff/pending (crossing_ringdown_slow_cold_bcs). In the clean-clone CI run of commit 7410d9d every deck at the signed-off corners found its operating point with KLU.
