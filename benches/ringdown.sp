@@ -42,8 +42,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn)
-* The ring-down window is 0.75 to 1.35 us, 17 samples. On the CI 3 records of the ringdown and
-* drift decks, cutting the window from 1.65 us to 1.35 us moved Q by 0.05% at most.
+* The ring-down window is 0.75 to 1.35 us, 17 samples. On the records of the ringdown and
+* drift decks in the clean-clone CI run of commit b086bb5, cutting the window from 1.65 us
+* to 1.35 us moved Q by 0.05% at most (doc/failures/ci-cpu-time-extracted-ota.md).
 tran 0.5n 1.4u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
 .endc

@@ -19,7 +19,7 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Figures of older runs come from the schematic throughout, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
+The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Runs of commits before ee015d9 (CI 2, run P and the older runs that the text names) come from the schematic throughout; the crossings and mismatch runs below simulate the OTA extracted, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
 
 "CI 6" is the clean-clone `.ci/run` of commit 7410d9d with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending.
 
