@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-png test startup bench signoff ci review crossings mismatch clean
+.PHONY: all rtl layout layout-png flow test startup bench signoff ci review crossings mismatch clean
 
 all: rtl test
 
@@ -17,6 +17,10 @@ layout:
 layout-png:
 	tclsh scripts/layout.tcl --png doc/ota_layout.png
 
+# the search logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh scripts/flow.tcl
+
 test: rtl
 	tclsh tests/run_all.tcl
 
@@ -28,7 +32,7 @@ startup: rtl layout
 bench: rtl layout
 	tclsh scripts/bench.tcl $(BENCH) $(CORNER)
 
-signoff: rtl layout
+signoff: rtl layout flow
 	tclsh scripts/run_signoff.tcl
 
 ci: test signoff

@@ -1,0 +1,2 @@
+  sg13g2_dlhq_1 hold_a (
+    .D(d),
