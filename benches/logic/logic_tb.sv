@@ -126,11 +126,14 @@ module logic_tb;
     end
 
     // done within the cycle limit, code held afterwards
+    // The code is taken 2 ns after done rises, since in the zero-delay netlist done can
+    // rise a delta before the last decision reaches trim.
     always @(posedge done) begin
         cycles = ($realtime - released_at) / SLOT;
-        held = trim;
         if (cycles > CYCLE_LIMIT)
             fail($sformatf("done after %.2f cycles", cycles));
+        #2.0;
+        held = trim;
     end
 
     always @(negedge phie) begin
