@@ -1,0 +1,208 @@
+# Parameters of the real-number model from block simulations at signoff's corner
+
+package require Tcl 8.6
+
+set model_params_here [file dirname [file normalize [info script]]]
+source [file join $model_params_here decks.tcl]
+source [file join $model_params_here samples.tcl]
+unset model_params_here
+
+namespace eval model_params {
+    # keys in the order the file is written, with their value counts
+    variable keys {
+        vocm 1 c1 32 c1_gain 3 c2 6 t_sample 3 c_sum 1 ota_gain 1 settle_leak 1
+        ota_offset 1 ota_cubic 1 kick 1 comp_ratio 1 comp_offset 1
+    }
+    variable decks {resonator_caps ota_transfer ota_settle comparator_split bias_levels}
+    # the cubic is fitted over the output range of the 0.3 Vpp two-tone test and of V1
+    variable cubic_range 0.3
+}
+
+proc model_params::number {figures name} {
+    set value [decks::figure $figures $name]
+    if {![string is double -strict $value]} {
+        error "figure $name is '$value', not a number"
+    }
+    return $value
+}
+
+# Run one block deck of benches/model in its own folder and return its figures
+proc model_params::run_deck {folder header netlist root name} {
+    set path [file join $root benches model $name.sp]
+    set text [decks::read_file $path]
+    set log [decks::run [file join $folder $name] [decks::assemble \
+        [lindex [split $text \n] 0] $header $netlist [decks::bench_body $text $root]]]
+    return [decks::figures $log]
+}
+
+# Divider ratio and offset from the trip ratios r = D + offset / V1 at two V1 levels
+proc model_params::split_trip {v1_high trip_high v1_low trip_low} {
+    foreach value [list $v1_high $trip_high $v1_low $trip_low] {
+        if {![string is double -strict $value]} {
+            error "trip split: '$value' is not a number"
+        }
+    }
+    if {$v1_high <= 0.0 || $v1_low <= 0.0 || $v1_high == $v1_low} {
+        error "trip split needs two different positive V1 levels, got $v1_high and $v1_low"
+    }
+    set offset [expr {($trip_high - $trip_low) / (1.0 / $v1_high - 1.0 / $v1_low)}]
+    set ratio [expr {$trip_high - $offset / $v1_high}]
+    return [dict create comp_ratio $ratio comp_offset $offset]
+}
+
+# Gain at the origin, input offset and cubic of the closed loop from the OTA's DC transfer:
+# pairs of differential output and the input that holds it. Around a readout with feedback
+# factor beta, Vout = y + g(Vout) / beta, so an input g = g1 V + g3 V^3 gives a closed-loop
+# cubic of g3 / beta.
+proc model_params::ota_fit {outputs inputs beta range} {
+    if {[llength $outputs] != [llength $inputs] || [llength $outputs] < 5} {
+        error "OTA transfer: [llength $outputs] outputs against [llength $inputs] inputs"
+    }
+    if {![string is double -strict $beta] || $beta <= 0.0 || $beta > 1.0} {
+        error "OTA transfer: feedback factor '$beta' is not within 0 to 1"
+    }
+    set rows {}
+    set observations {}
+    foreach output $outputs input $inputs {
+        if {![string is double -strict $output] || ![string is double -strict $input]} {
+            error "OTA transfer: '$output $input' is not a pair of numbers"
+        }
+        if {abs($output) <= $range * 1.0001} {
+            lappend rows [list 1.0 $output [expr {$output ** 2}] [expr {$output ** 3}]]
+            lappend observations $input
+        }
+    }
+    if {[llength $rows] < 5} {
+        error "OTA transfer: only [llength $rows] points within $range V"
+    }
+    lassign [samples::least_squares $rows $observations] g0 g1 g2 g3
+    if {$g1 >= 0.0} {
+        error "OTA transfer: the output does not fall as the input rises (slope $g1)"
+    }
+    return [dict create ota_gain [expr {-1.0 / $g1}] ota_cubic [expr {$g3 / $beta}]]
+}
+
+# Trim figures from C1 by code against the banks' mean C2: the largest Q step next to
+# code 8 as a share of Q there, how far Q reaches below and above its value at code 16,
+# and the codes at which C1 fails to rise
+proc model_params::trim_figures {c1 c2} {
+    if {[llength $c1] != 32} {
+        error "trim figures need 32 C1 values, got [llength $c1]"
+    }
+    set c2_mean 0.0
+    foreach value $c2 {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "trim figures: C2 '$value' is not a positive number"
+        }
+        set c2_mean [expr {$c2_mean + $value / [llength $c2]}]
+    }
+    set q {}
+    foreach value $c1 {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "trim figures: C1 '$value' is not a positive number"
+        }
+        lappend q [expr {1.5 * acos(-1) / -log($c2_mean / ($value + $c2_mean))}]
+    }
+    set falls 0
+    for {set code 1} {$code < 32} {incr code} {
+        if {[lindex $c1 $code] <= [lindex $c1 [expr {$code - 1}]]} {
+            incr falls
+        }
+    }
+    set q8 [lindex $q 8]
+    set step [expr {max(abs([lindex $q 7] - $q8), abs([lindex $q 9] - $q8))}]
+    set q16 [lindex $q 16]
+    return [dict create \
+        trim_lsb_pct [expr {100.0 * $step / $q8}] \
+        trim_range_down_pct [expr {100.0 * (1.0 - [lindex $q 31] / $q16)}] \
+        trim_range_up_pct [expr {100.0 * ([lindex $q 0] / $q16 - 1.0)}] \
+        trim_falls $falls \
+        q_code_16 $q16]
+}
+
+# Every key of the model from the block decks, as a dict of value lists
+proc model_params::measure {folder header netlist root} {
+    variable decks
+    variable cubic_range
+    file mkdir $folder
+    foreach name $decks {
+        set figures($name) [run_deck $folder $header $netlist $root $name]
+    }
+
+    set caps $figures(resonator_caps)
+    set c1 {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend c1 [number $caps c1_code_$code]
+    }
+    set c1_16 [lindex $c1 16]
+    set gains [list 1.0 \
+        [expr {[number $caps c1_path2_code_16] / $c1_16}] \
+        [expr {[number $caps c1_path3_code_16] / $c1_16}]]
+    set c2 {}
+    foreach bank {1_0 1_1 2_0 2_1 3_0 3_1} {
+        lappend c2 [number $caps c2_$bank]
+    }
+
+    set ota $figures(ota_transfer)
+    set c_sum [expr {[number $caps c_sum_resonator] + [number $ota c_in_ota]}]
+    set beta [expr {($c1_16 + [lindex $c2 0]) / ($c1_16 + [lindex $c2 0] + $c_sum)}]
+    set outputs {}
+    set inputs {}
+    for {set point 0} {[dict exists $ota transfer_out_$point]} {incr point} {
+        lappend outputs [number $ota transfer_out_$point]
+        lappend inputs [number $ota transfer_in_$point]
+    }
+    set fit [ota_fit $outputs $inputs $beta $cubic_range]
+
+    set split $figures(comparator_split)
+    foreach flag {edge_high edge_low} {
+        if {[number $split $flag] != 0} {
+            error "comparator split: the trip ratio lies at an edge of its bisection window ($flag)"
+        }
+    }
+    set trip [split_trip [number $split v1_high] [number $split trip_high] \
+        [number $split v1_low] [number $split trip_low]]
+
+    set bias $figures(bias_levels)
+    return [dict create \
+        vocm [number $bias vocm_v] \
+        c1 $c1 \
+        c1_gain $gains \
+        c2 $c2 \
+        t_sample {0 0 0} \
+        c_sum $c_sum \
+        ota_gain [dict get $fit ota_gain] \
+        settle_leak [number $figures(ota_settle) settle_leak] \
+        ota_offset [number $ota ota_offset] \
+        ota_cubic [dict get $fit ota_cubic] \
+        kick [number $bias kick_v] \
+        comp_ratio [dict get $trip comp_ratio] \
+        comp_offset [dict get $trip comp_offset]]
+}
+
+# Write a parameter file that model/curlew_if.sv reads
+proc model_params::write {path parameters} {
+    variable keys
+    set lines [list "# model parameters, written by scripts/lib/model_params.tcl from block simulations"]
+    foreach {key count} $keys {
+        if {![dict exists $parameters $key]} {
+            error "model parameters: no $key"
+        }
+        set values [dict get $parameters $key]
+        if {[llength $values] != $count} {
+            error "model parameters: $key has [llength $values] values, expected $count"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "model parameters: $key value '$value' is not a number"
+            }
+        }
+        lappend lines "$key [join [lmap value $values {format %.9g $value}] { }]"
+    }
+    foreach key [dict keys $parameters] {
+        if {[lsearch -exact $keys $key] < 0 || [lsearch -exact $keys $key] % 2} {
+            error "model parameters: unknown key $key"
+        }
+    }
+    decks::write_file $path "[join $lines \n]\n"
+}
