@@ -23,7 +23,7 @@ proc expect {what value want} {
 # C1 = 300 fF + 5 fF a code, C2 = 2.04 pF: a^4 crosses 0.507 between codes 15 and 16
 check::run ideal_known {
     set params [search_ideal::read_params [file join $cases known.txt]]
-    check::near "a at 16" [search_ideal::damping $params 16] 0.842975 1e-6
+    check::near "a at 16" [search_ideal::damping $params 16] 0.8429654 1e-6
     expect code [search_ideal::code $params] 15
 }
 
@@ -33,6 +33,18 @@ check::run ideal_offset_up {
 }
 check::run ideal_offset_down {
     expect code [search_ideal::code [search_ideal::read_params [file join $cases offset_down.txt]]] 18
+}
+
+# Each readout takes the OTA offset off, so a positive offset lowers V2 against D V1.
+check::run ideal_ota_offset {
+    expect code [search_ideal::code [search_ideal::read_params [file join $cases ota_offset.txt]]] 13
+}
+
+# a low OTA gain loses charge in each readout, as more damping would
+check::run ideal_ota_gain {
+    set params [search_ideal::read_params [file join $cases known.txt]]
+    dict set params ota_gain 300
+    expect code [search_ideal::code $params] 13
 }
 
 check::run ideal_saturates_high {
@@ -49,6 +61,7 @@ check::run ideal_saturates_low {
 # each path's C1 gain and each bank's C2 enter the mean of a
 check::run ideal_path_mean {
     set params [search_ideal::read_params [file join $cases known.txt]]
+    dict set params ota_gain 1e15
     dict set params c1_gain {1 1 2}
     dict set params c2 {2.04e-12 2.04e-12 2.04e-12 1.02e-12 2.04e-12 2.04e-12}
     set want [expr {(3 * 2.04 / (0.38 + 2.04) + 1.02 / (0.38 + 1.02) + 2 * 2.04 / (0.76 + 2.04)) / 6}]

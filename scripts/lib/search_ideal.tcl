@@ -41,31 +41,39 @@ proc search_ideal::values {params key count} {
     return $values
 }
 
-# a = C2/(C1+C2) at one code, averaged over the three paths and both banks
+# a = C2/(C1+C2) at one code with the OTA's closed-loop factor of each readout, averaged
+# over the three paths and both banks
 proc search_ideal::damping {params code} {
     set c1 [lindex [values $params c1 32] $code]
     set gains [values $params c1_gain 3]
     set c2 [values $params c2 6]
+    set gain [values $params ota_gain 1]
+    set c_sum [values $params c_sum 1]
     set sum 0.0
     for {set path 0} {$path < 3} {incr path} {
         foreach bank {0 1} {
             set feedback [lindex $c2 [expr {2 * $path + $bank}]]
-            set sum [expr {$sum + $feedback / ($c1 * [lindex $gains $path] + $feedback)}]
+            set total [expr {$c1 * [lindex $gains $path] + $feedback}]
+            set loop [expr {$gain * $total / ($total + $c_sum)}]
+            set sum [expr {$sum + $feedback / $total * $loop / (1.0 + $loop)}]
         }
     }
     return [expr {$sum / 6.0}]
 }
 
-# A trial keeps its bit when V2 = a^4 V1 beats comp_ratio V1 + comp_offset, with V1 = a kick.
+# A trial keeps its bit when V2 beats comp_ratio V1 + comp_offset. Each readout takes off
+# the OTA offset Vos, so V1 = a kick - Vos and V2 = a^4 V1 - Vos (1 - a)(1 + a^2).
 proc search_ideal::keeps {params code} {
     set a [damping $params $code]
     set ratio [values $params comp_ratio 1]
     set offset [values $params comp_offset 1]
-    set v1 [expr {$a * [values $params kick 1]}]
+    set ota_offset [values $params ota_offset 1]
+    set v1 [expr {$a * [values $params kick 1] - $ota_offset}]
     if {$v1 <= 0} {
         error "V1 is $v1; the kick must be positive"
     }
-    return [expr {$a ** 4 > $ratio + $offset / $v1}]
+    set share [expr {($offset + $ota_offset * (1.0 - $a) * (1.0 + $a * $a)) / $v1}]
+    return [expr {$a ** 4 > $ratio + $share}]
 }
 
 # The successive approximation ends on the highest code whose trial keeps its bit,

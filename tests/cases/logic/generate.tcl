@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Writes the logic bench's model sections, section_*.txt, beside this script.
 # Each section's C2 puts the crossing of a^4 and the divider ratio near a chosen code, so
-# that the sections' untrimmed Q spans the trim range, and each has its own offsets.
+# that the sections' untrimmed Q spans the trim range, and each has its own offsets. The OTA
+# gain is high and the settling leak and cubic are zero, so that the ideal code of the bench
+# stays exact.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -52,6 +54,7 @@ foreach {name target comp_offset ota_offset} $sections {
     puts $channel "ota_gain 1e5"
     puts $channel "settle_leak 0"
     puts $channel "ota_offset $ota_offset"
+    puts $channel "ota_cubic 0"
     puts $channel "kick 0.4"
     puts $channel "comp_ratio $ratio"
     puts $channel "comp_offset $comp_offset"
