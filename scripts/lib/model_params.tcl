@@ -82,9 +82,9 @@ proc model_params::ota_fit {outputs inputs beta range} {
     return [dict create ota_gain [expr {-1.0 / $g1}] ota_cubic [expr {$g3 / $beta}]]
 }
 
-# Trim figures from C1 by code against the banks' mean C2: the largest Q step next to
-# code 8 as a share of Q there, how far Q reaches below and above its value at code 16,
-# and the codes at which C1 fails to rise
+# Trim figures from C1 by code against the banks' mean C2: the Q step of one LSB at code 8
+# (the mean of the steps either side) as a share of Q there, how far Q reaches below and
+# above its value at code 16, and the codes at which C1 fails to rise
 proc model_params::trim_figures {c1 c2} {
     if {[llength $c1] != 32} {
         error "trim figures need 32 C1 values, got [llength $c1]"
@@ -110,7 +110,7 @@ proc model_params::trim_figures {c1 c2} {
         }
     }
     set q8 [lindex $q 8]
-    set step [expr {max(abs([lindex $q 7] - $q8), abs([lindex $q 9] - $q8))}]
+    set step [expr {abs([lindex $q 7] - [lindex $q 9]) / 2.0}]
     set q16 [lindex $q 16]
     return [dict create \
         trim_lsb_pct [expr {100.0 * $step / $q8}] \
