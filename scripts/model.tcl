@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Model bench at signoff's corner: the block decks give the model's parameters, the transistor
-# ring-down at code 16 gives the Q to match, and the model runs in Icarus the same ring-down,
-# its own search followed by a tone, a two-tone test and a cascade of three sections.
+# The real-number model against the transistors at signoff's corner
 #   tclsh scripts/model.tcl
 
 set here [file dirname [file normalize [info script]]]

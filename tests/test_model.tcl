@@ -1,5 +1,4 @@
-# Known-answer tests of the model bench's measurements: IM3, group delay, Q error, the trim
-# figures from C1 by code, the OTA fit and the split of the comparator's trip ratio
+# Known-answer tests of the model bench's measurements
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
