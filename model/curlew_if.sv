@@ -201,12 +201,17 @@ module curlew_if #(
                 $fatal(1, "curlew_if: %s: path %0d has a capacitor that is not positive", path, p + 1);
         if (ota_gain <= 0.0 || c_sum < 0.0)
             $fatal(1, "curlew_if: %s: ota_gain must be positive and c_sum not negative", path);
+        // A sample must be taken before its path reads out, 3.7 ns after the phie fall.
+        for (int p = 0; p < 3; p++)
+            if (t_sample_ns[p] < 0.0 || t_sample_ns[p] >= 3.0)
+                $fatal(1, "curlew_if: %s: t_sample of path %0d lies outside 0 to 3 ns", path, p + 1);
     endtask
 
     initial begin
         string path;
-        path = PARAMS;
-        if (path == "" && !$value$plusargs("curlew_if_params=%s", path))
+        if (PARAMS != "")
+            path = PARAMS;
+        else if (!$value$plusargs("curlew_if_params=%s", path))
             path = "";
         load(path);
     end
