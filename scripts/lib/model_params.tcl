@@ -14,7 +14,7 @@ namespace eval model_params {
         ota_offset 1 ota_cubic 1 kick 1 comp_ratio 1 comp_offset 1
     }
     variable decks {resonator_caps ota_transfer ota_settle comparator_split bias_levels}
-    # the cubic is fitted over the output range of the 0.3 Vpp two-tone test and of V1
+    # the cubic is fitted up to the peak output of the two-tone test, 0.3 V differential
     variable cubic_range 0.3
 }
 
