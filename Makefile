@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-png flow test startup bench signoff ci review crossings mismatch clean
+.PHONY: all rtl layout layout-png flow datasheet test startup bench signoff ci review crossings mismatch clean
 
 all: rtl test
 
@@ -16,6 +16,11 @@ layout:
 # the layout picture in doc/, from a fresh build/layout/ota.gds
 layout-png:
 	tclsh scripts/layout.tcl --png doc/ota_layout.png
+
+# the datasheet's plots in doc/plots from one signoff run's folders, e.g.
+#   make datasheet RUN=build/signoff/curlew_if LABEL="CI 7, commit 1234abc"
+datasheet:
+	tclsh scripts/datasheet.tcl --run $(RUN) --label "$(LABEL)"
 
 # the search logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -147,6 +147,9 @@ let ugf_light_mhz = ugf_light / 1e6
 let dc_gain_db = a0_db
 let loop_gain_db = loop0_db
 let feedback_factor = 10^((loop0_db - a0_db) / 20)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg loopl_db loopl_deg
 print pm_deg pm_heavy_deg pm_light_deg ugf_heavy_mhz ugf_light_mhz dc_gain_db loop_gain_db feedback_factor
 .endc
 .end

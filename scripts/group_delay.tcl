@@ -9,18 +9,6 @@
 source [file join [file dirname [info script]] lib samples.tcl]
 package require cmdline
 
-# Transform of samples at the given instants, at one frequency, as {re im}
-proc transform {instants values frequency} {
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set re 0.0
-    set im 0.0
-    foreach time $instants value $values {
-        set re [expr {$re + $value * cos($omega * $time)}]
-        set im [expr {$im - $value * sin($omega * $time)}]
-    }
-    list $re $im
-}
-
 proc main {argv} {
     set options {
         {data.arg   "" "wrdata file with v(phie), v(outp), v(outn), v(inp) and v(inn)"}
@@ -62,11 +50,11 @@ proc main {argv} {
     set previous ""
     for {set k 0} {$k <= $count} {incr k} {
         set frequency [expr {$option(centre) - $option(span) + $k * $option(step)}]
-        set input [transform $instants $relative(in) $frequency]
+        set input [samples::transform $instants $relative(in) $frequency]
         if {hypot([lindex $input 0], [lindex $input 1]) <= 0.0} {
             error "the input has no content at [format %.6g $frequency] Hz"
         }
-        lassign [samples::cdiv [transform $instants $relative(out) $frequency] $input] re im
+        lassign [samples::cdiv [samples::transform $instants $relative(out) $frequency] $input] re im
         set phase [expr {atan2($im, $re)}]
         if {$previous ne ""} {
             while {$phase - $previous > $pi} { set phase [expr {$phase - 2.0 * $pi}] }

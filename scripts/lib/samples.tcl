@@ -233,6 +233,18 @@ proc samples::ringdown_modes {values sample_rate} {
     return [lsort -real -index 0 $modes]
 }
 
+# Transform of samples at the given instants, at one frequency, as {re im}
+proc samples::transform {instants values frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set re 0.0
+    set im 0.0
+    foreach time $instants value $values {
+        set re [expr {$re + $value * cos($omega * $time)}]
+        set im [expr {$im - $value * sin($omega * $time)}]
+    }
+    list $re $im
+}
+
 # Mean spacing of sample instants
 proc samples::rate {instants} {
     if {[llength $instants] < 2} {
