@@ -207,7 +207,7 @@ proc plot_response {run work out label} {
     set image [row_worst $values image min]
 
     set png [file join $out response.png]
-    set script [header $png $label "Model response at tt, code 16, output samples at phie fall"]
+    set script [header $png $label "Model response at tt at the code of its search, output samples at phie fall"]
     append script "set xlabel 'frequency (MHz)'\nset ylabel 'gain (dB)'\nset yrange \[-110:10\]\n"
     append script "set object 1 rect from 10.6,-110 to 10.8,10 fc rgb '#d8e8ff' fs solid 0.6 noborder behind\n"
     append script "set label 2 '+-100 kHz' at 10.7,5 center\n"
