@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib decks.tcl]
 source [file join $here lib paths.tcl]
+source [file join $here lib model_params.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -15,8 +16,16 @@ proc environment {name} {
 # stimulus of the path deck
 # The levels stay inside 0.15 V differential and the slopes inside 0.06 V/ns, six times the
 # steepest slope of a 0.2 V tone at 8.32 MHz, so the input stays within 0.34 V differential.
-set path_slots 30
+set path_slots 36
 set path_seed 7
+
+# model run: a 0.2 V tone, 2 us of onset, 4 us to settle (about five time constants at
+# Q = 28) and a 4 us window, which resolves the image from the tone by ten cycles
+set tone_hz 8.32e6
+set tone_v 0.2
+set onset_ns 2000
+set window {6.0e-6 10.0e-6}
+set stop_ns 10100
 
 proc path_figures {root folder header netlist} {
     set deck [decks::read_file [file join $root benches image_paths.sp]]
@@ -28,20 +37,82 @@ proc path_figures {root folder header netlist} {
     paths::measure [file join $run paths.txt]
 }
 
+# Compile and run a model testbench; returns what it printed
+proc icarus {root folder top sources plusargs} {
+    set binary [file join $folder $top.vvp]
+    set paths [lmap source $sources {file join $root $source}]
+    if {[catch {exec iverilog -g2012 -s $top -o $binary {*}$paths 2>@1} log]} {
+        error "iverilog: $log"
+    }
+    if {[catch {exec vvp -n $binary {*}$plusargs 2>@1} log]} {
+        error "vvp $top: $log"
+    }
+    if {[regexp -line {^(FATAL|ERROR|Error).*$} $log line]} {
+        error "vvp $top: $line"
+    }
+    return $log
+}
+
 proc main {} {
     set root [file dirname $::here]
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
 
+    set parameters [model_params::measure [file join $folder model] $header $netlist $root]
     set measured [path_figures $root $folder $header $netlist]
+
+    # The model schedules each sample t_sample after the phie fall and cannot wait a negative
+    # time, so the file takes the instants less the earliest. A delay common to the three
+    # paths only shifts the input in time.
+    set c1_path1 [dict get $measured 1 c1]
+    set gains {}
+    set c2 {}
+    set instants {}
+    foreach number {1 2 3} {
+        set figures [dict get $measured $number]
+        lappend gains [expr {[dict get $figures c1] / $c1_path1}]
+        lappend c2 [dict get $figures c2_0] [dict get $figures c2_1]
+        lappend instants [dict get $figures t_sample]
+    }
+    set earliest [tcl::mathfunc::min {*}$instants]
+    dict set parameters c1_gain $gains
+    dict set parameters c2 $c2
+    dict set parameters t_sample [lmap instant $instants {expr {$instant - $earliest}}]
+    set parameter_file [file join $folder image.params]
+    model_params::write $parameter_file $parameters
+
+    set wave [file join $folder image_wave.txt]
+    set printed [icarus $root $folder image_tb \
+        {model/curlew_if.sv benches/model/clocks.sv benches/model/wave.sv rtl/cal_search.sv
+         benches/image_tb.sv} \
+        [list +curlew_if_params=$parameter_file +wave=$wave +stop_ns=$::stop_ns \
+            +tone_hz=$::tone_hz +tone_v=$::tone_v +onset_ns=$::onset_ns]]
+    set code [decks::code [decks::figures $printed]]
+
+    if {[catch {exec tclsh [file join $root scripts rejection.tcl] --data $wave \
+            --from [lindex $::window 0] --to [lindex $::window 1] --frequency $::tone_hz 2>@1} result]} {
+        error "rejection measurement: $result"
+    }
+    puts $result
+    puts "code = $code"
+
+    # per-path figures
+    set c2_all {}
     dict for {number figures} $measured {
-        puts [format "c1_fF_%d = %.4f" $number [expr {[dict get $figures c1] * 1e15}]]
         puts [format "t_sample_ps_%d = %.3f" $number [expr {[dict get $figures t_sample] * 1e12}]]
-        puts [format "c2_fF_%d_0 = %.3f" $number [expr {[dict get $figures c2_0] * 1e15}]]
-        puts [format "c2_fF_%d_1 = %.3f" $number [expr {[dict get $figures c2_1] * 1e15}]]
+        puts [format "c1_fF_%d = %.4f" $number [expr {[dict get $figures c1] * 1e15}]]
+        puts [format "c1_gain_%d = %.6f" $number [lindex $gains [expr {$number - 1}]]]
+        foreach bank {0 1} {
+            puts [format "c2_fF_%d_%d = %.3f" $number $bank [expr {[dict get $figures c2_$bank] * 1e15}]]
+        }
         puts [format "fit_residual_%d = %.3g" $number [dict get $figures residual]]
     }
+    set c2_mean [expr {([join $c2 +]) / 6.0}]
+    puts [format "c2_spread_pct = %.4f" \
+        [expr {100.0 * ([tcl::mathfunc::max {*}$c2] - [tcl::mathfunc::min {*}$c2]) / $c2_mean}]]
+    puts [format "t_skew_ps = %.3f" \
+        [expr {([tcl::mathfunc::max {*}$instants] - $earliest) * 1e12}]]
 }
 
 if {[catch {main} message]} {

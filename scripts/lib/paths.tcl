@@ -222,7 +222,10 @@ proc paths::fit {records} {
 }
 
 # Every path's figures from a wave file of benches/image_paths.sp
-proc paths::measure {path {skip 0}} {
+# The first two readouts are left out. vsum settles by about 1 mV from the operating point
+# over the first 250 ns, and the p and n capacitors of a path differ, so some of its
+# common-mode charge shows in the difference.
+proc paths::measure {path {skip 2}} {
     set names {time v(phi1) v(phi2) v(phi3) v(phie) v(bank) v(src_p) v(src_n)
         v(out_p) v(out_n) charge_p charge_n}
     set wave [samples::read_wrdata $path $names]
