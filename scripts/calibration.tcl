@@ -5,28 +5,13 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib decks.tcl]
 source [file join $here lib model_params.tcl]
+source [file join $here lib model_bench.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; run this as a signoff command bench"
     }
     return $::env($name)
-}
-
-# Compile and run a model testbench; returns what it printed
-proc icarus {root folder top sources plusargs} {
-    set binary [file join $folder $top.vvp]
-    set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s $top -o $binary {*}$paths 2>@1} log]} {
-        error "iverilog: $log"
-    }
-    if {[catch {exec vvp -n $binary {*}$plusargs 2>@1} log]} {
-        error "vvp $top: $log"
-    }
-    if {[regexp -line {^(FATAL|ERROR|Error).*$} $log line]} {
-        error "vvp $top: $line"
-    }
-    return $log
 }
 
 # the search ends about 3.85 us after reset is released at 0.1 us
@@ -44,20 +29,19 @@ proc main {} {
     set parameters [model_params::measure [file join $folder model] $header $netlist $root]
     set parameter_file [file join $folder calibration.params]
     model_params::write $parameter_file $parameters
-    set common {model/curlew_if.sv benches/model/clocks.sv benches/model/wave.sv}
-
     # search, with no input
-    set printed [icarus $root $folder search_tb \
-        [concat $common rtl/cal_search.sv benches/model/search_tb.sv] \
+    set search [model_bench::build $root [file join $folder search_tb.vvp] search_tb \
+        {rtl/cal_search.sv}]
+    set printed [model_bench::run $search \
         [list +curlew_if_params=$parameter_file +wave=[file join $folder search_wave.txt] \
             +stop_ns=$::search_stop_ns +tone1_hz=10.7e6 +tone1_v=0]]
     set code [decks::code [decks::figures $printed]]
 
     # ring-down at the code found
     set wave [file join $folder ringdown_wave.txt]
-    icarus $root $folder ringdown_tb [concat $common benches/model/ringdown_tb.sv] \
-        [list +curlew_if_params=$parameter_file +wave=$wave +code=$code \
-            +stop_ns=$::ringdown_stop_ns]
+    set ringdown [model_bench::build $root [file join $folder ringdown_tb.vvp] ringdown_tb]
+    model_bench::run $ringdown [list +curlew_if_params=$parameter_file +wave=$wave \
+        +code=$code +stop_ns=$::ringdown_stop_ns]
     if {[catch {exec tclsh [file join $root scripts ringdown.tcl] --data $wave \
             --from [lindex $::ringdown_window 0] --to [lindex $::ringdown_window 1] 2>@1} result]} {
         error "ring-down measurement: $result"

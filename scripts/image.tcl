@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib decks.tcl]
 source [file join $here lib paths.tcl]
 source [file join $here lib model_params.tcl]
+source [file join $here lib model_bench.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -16,7 +17,7 @@ proc environment {name} {
 # stimulus of the path deck
 # The levels stay inside 0.15 V differential and the slopes inside 0.06 V/ns, six times the
 # steepest slope of a 0.2 V tone at 8.32 MHz, so the input stays within 0.34 V differential.
-set path_slots 36
+set path_slots 30
 set path_seed 7
 
 # model run: a 0.2 V tone, 2 us of onset, 4 us to settle (about five time constants at
@@ -35,22 +36,6 @@ proc path_figures {root folder header netlist} {
     decks::run $run [decks::assemble [lindex [split $deck \n] 0] $header $netlist \
         [decks::bench_body $deck $root]]
     paths::measure [file join $run paths.txt]
-}
-
-# Compile and run a model testbench; returns what it printed
-proc icarus {root folder top sources plusargs} {
-    set binary [file join $folder $top.vvp]
-    set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s $top -o $binary {*}$paths 2>@1} log]} {
-        error "iverilog: $log"
-    }
-    if {[catch {exec vvp -n $binary {*}$plusargs 2>@1} log]} {
-        error "vvp $top: $log"
-    }
-    if {[regexp -line {^(FATAL|ERROR|Error).*$} $log line]} {
-        error "vvp $top: $line"
-    }
-    return $log
 }
 
 proc main {} {
@@ -83,9 +68,9 @@ proc main {} {
     model_params::write $parameter_file $parameters
 
     set wave [file join $folder image_wave.txt]
-    set printed [icarus $root $folder image_tb \
-        {model/curlew_if.sv benches/model/clocks.sv benches/model/wave.sv rtl/cal_search.sv
-         benches/image_tb.sv} \
+    set program [model_bench::build $root [file join $folder image_tb.vvp] image_tb \
+        {rtl/cal_search.sv}]
+    set printed [model_bench::run $program \
         [list +curlew_if_params=$parameter_file +wave=$wave +stop_ns=$::stop_ns \
             +tone_hz=$::tone_hz +tone_v=$::tone_v +onset_ns=$::onset_ns]]
     set code [decks::code [decks::figures $printed]]
