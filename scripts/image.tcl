@@ -17,7 +17,7 @@ proc environment {name} {
 # stimulus of the path deck
 # The levels stay inside 0.15 V differential and the slopes inside 0.06 V/ns, six times the
 # steepest slope of a 0.2 V tone at 8.32 MHz, so the input stays within 0.34 V differential.
-set path_slots 30
+set path_slots 34
 set path_seed 7
 
 # model run: a 0.2 V tone, 2 us of onset, 4 us to settle (about five time constants at

@@ -171,7 +171,7 @@ proc write_paths {path sequence c1 delay c2 offset} {
 
 proc lambda {arguments body} { list $arguments $body }
 
-set path_sequence [paths::sequence 36 0.15 0.06e9 0.2 7]
+set path_sequence [paths::sequence 34 0.15 0.06e9 0.2 7]
 set known_c1 {331.0e-15 332.0e-15 330.5e-15}
 set known_delay {-20e-12 5e-12 40e-12}
 set known_c2 {1805e-15 1810e-15 1812e-15 1808e-15 1811e-15 1806e-15}
