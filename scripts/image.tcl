@@ -44,23 +44,35 @@ proc main {} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
 
-    set parameters [model_params::measure [file join $folder model] $header $netlist $root]
+    # paths first, so their figures are in the log whatever the block decks do
     set measured [path_figures $root $folder $header $netlist]
-
-    # The model schedules each sample t_sample after the phie fall and cannot wait a negative
-    # time, so the file takes the instants less the earliest. A delay common to the three
-    # paths only shifts the input in time.
     set c1_path1 [dict get $measured 1 c1]
     set gains {}
     set c2 {}
     set instants {}
-    foreach number {1 2 3} {
-        set figures [dict get $measured $number]
-        lappend gains [expr {[dict get $figures c1] / $c1_path1}]
+    dict for {number figures} $measured {
+        set gain [expr {[dict get $figures c1] / $c1_path1}]
+        lappend gains $gain
         lappend c2 [dict get $figures c2_0] [dict get $figures c2_1]
         lappend instants [dict get $figures t_sample]
+        puts [format "t_sample_ps_%d = %.3f" $number [expr {[dict get $figures t_sample] * 1e12}]]
+        puts [format "c1_fF_%d = %.4f" $number [expr {[dict get $figures c1] * 1e15}]]
+        puts [format "c1_gain_%d = %.6f" $number $gain]
+        foreach bank {0 1} {
+            puts [format "c2_fF_%d_%d = %.3f" $number $bank [expr {[dict get $figures c2_$bank] * 1e15}]]
+        }
+        puts [format "fit_residual_%d = %.3g" $number [dict get $figures residual]]
     }
     set earliest [tcl::mathfunc::min {*}$instants]
+    set c2_mean [expr {[tcl::mathop::+ {*}$c2] / 6.0}]
+    puts [format "c2_spread_pct = %.4f" \
+        [expr {100.0 * ([tcl::mathfunc::max {*}$c2] - [tcl::mathfunc::min {*}$c2]) / $c2_mean}]]
+    puts [format "t_skew_ps = %.3f" [expr {([tcl::mathfunc::max {*}$instants] - $earliest) * 1e12}]]
+
+    # The model takes each sample t_sample after the phie fall and refuses a negative one, so
+    # the file holds the instants less the earliest. A delay common to the three paths only
+    # shifts the input in time.
+    set parameters [model_params::measure [file join $folder model] $header $netlist $root]
     dict set parameters c1_gain $gains
     dict set parameters c2 $c2
     dict set parameters t_sample [lmap instant $instants {expr {$instant - $earliest}}]
@@ -73,31 +85,13 @@ proc main {} {
     set printed [model_bench::run $program \
         [list +curlew_if_params=$parameter_file +wave=$wave +stop_ns=$::stop_ns \
             +tone_hz=$::tone_hz +tone_v=$::tone_v +onset_ns=$::onset_ns]]
-    set code [decks::code [decks::figures $printed]]
+    puts "code = [decks::code [decks::figures $printed]]"
 
     if {[catch {exec tclsh [file join $root scripts rejection.tcl] --data $wave \
             --from [lindex $::window 0] --to [lindex $::window 1] --frequency $::tone_hz 2>@1} result]} {
         error "rejection measurement: $result"
     }
     puts $result
-    puts "code = $code"
-
-    # per-path figures
-    set c2_all {}
-    dict for {number figures} $measured {
-        puts [format "t_sample_ps_%d = %.3f" $number [expr {[dict get $figures t_sample] * 1e12}]]
-        puts [format "c1_fF_%d = %.4f" $number [expr {[dict get $figures c1] * 1e15}]]
-        puts [format "c1_gain_%d = %.6f" $number [lindex $gains [expr {$number - 1}]]]
-        foreach bank {0 1} {
-            puts [format "c2_fF_%d_%d = %.3f" $number $bank [expr {[dict get $figures c2_$bank] * 1e15}]]
-        }
-        puts [format "fit_residual_%d = %.3g" $number [dict get $figures residual]]
-    }
-    set c2_mean [expr {([join $c2 +]) / 6.0}]
-    puts [format "c2_spread_pct = %.4f" \
-        [expr {100.0 * ([tcl::mathfunc::max {*}$c2] - [tcl::mathfunc::min {*}$c2]) / $c2_mean}]]
-    puts [format "t_skew_ps = %.3f" \
-        [expr {([tcl::mathfunc::max {*}$instants] - $earliest) * 1e12}]]
 }
 
 if {[catch {main} message]} {
