@@ -40,6 +40,8 @@ module curlew_if #(
     //   kick         differential value that a kick capture stores (V)
     //   comp_ratio   divider ratio D, so that dec = V2 > comp_ratio V1 + comp_offset
     //   comp_offset  comparator offset on that decision (V)
+    // comp_ratio and comp_offset may be left out where the search stays in reset, as in the
+    // image bench; a comparator decision then stops the run.
     // The kit's cap_cmim has no voltage coefficient, so the model carries none.
 
     localparam real SECOND = 1.0e9;     // timescale units per second
@@ -60,6 +62,7 @@ module curlew_if #(
     real kick;
     real comp_ratio;
     real comp_offset;
+    logic comparator_given;
 
     // loader
     localparam int KEYS = 13;
@@ -191,8 +194,11 @@ module curlew_if #(
         $fclose(file);
 
         for (int k = 0; k < KEYS; k++)
-            if (!seen[k])
+            if (!seen[k] && k != 11 && k != 12)
                 $fatal(1, "curlew_if: %s: missing key '%s'", path, key_name(k));
+        if (seen[11] != seen[12])
+            $fatal(1, "curlew_if: %s: comp_ratio and comp_offset go together", path);
+        comparator_given = seen[11];
         for (int i = 0; i < 32; i++)
             if (c1_code[i] <= 0.0)
                 $fatal(1, "curlew_if: %s: c1 at code %0d is not positive", path, i);
@@ -336,6 +342,8 @@ module curlew_if #(
 
             if (sv1_slot)
                 v1 = vout;
+            if (sv2_slot && !comparator_given)
+                $fatal(1, "curlew_if: a comparator decision, but the parameters give no comp_ratio");
             if (sv2_slot)
                 dec <= #(DECISION_NS) (vout > comp_ratio * v1 + comp_offset);
 

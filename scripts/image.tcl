@@ -71,8 +71,8 @@ proc main {} {
 
     # The model takes each sample t_sample after the phie fall and refuses a negative one, so
     # the file holds the instants less the earliest. A delay common to the three paths only
-    # shifts the input in time.
-    set parameters [model_params::measure [file join $folder model] $header $netlist $root]
+    # shifts the input in time. The search stays in reset, so the comparator deck is left out.
+    set parameters [model_params::measure [file join $folder model] $header $netlist $root 0]
     dict set parameters c1_gain $gains
     dict set parameters c2 $c2
     dict set parameters t_sample [lmap instant $instants {expr {$instant - $earliest}}]

@@ -50,18 +50,18 @@ vtread tread 0 {tend-0.5n}
 set num_threads=1
 save v(vdd) v(dec) v(tread)
 
-* Bisection of V2/V1, five runs at each V1. The second window is centred on the first result,
+* Bisection of V2/V1, seven runs at each V1. The second window is centred on the first result,
 * since the two differ by the offset alone. A result at a window edge is undecided and is
 * printed as such, so that the parameter script refuses it.
 set levels = ( 0.34 0.17 )
-set lo = 0.490
-set hi = 0.524
+set lo = 0.440
+set hi = 0.580
 let level = 0
 foreach vdiff $levels
   alterparam vdiff1 = $vdiff
   set first_lo = "$lo"
   set first_hi = "$hi"
-  repeat 5
+  repeat 7
     let mid = ($lo + $hi)/2
     set ratio = "$&mid"
     alterparam ratio = $ratio
@@ -83,8 +83,8 @@ foreach vdiff $levels
     let trip_high = trip
     let edge_high = at_edge
     echo "v1_high = $vdiff"
-    let lo_next = trip_high - 0.0085
-    let hi_next = trip_high + 0.0085
+    let lo_next = trip_high - 0.04
+    let hi_next = trip_high + 0.04
     set lo = "$&lo_next"
     set hi = "$&hi_next"
   else

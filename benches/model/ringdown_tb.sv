@@ -38,6 +38,8 @@ module ringdown_tb;
         inp = VCM;
         inn = VCM;
         burst_end = BURST_START_NS + 5.0e9 / BURST_HZ;
+        if (stop_ns <= burst_end)
+            $fatal(1, "ringdown_tb: +stop_ns=%0g ends before the burst does", stop_ns);
         #(BURST_START_NS);
         while ($realtime < burst_end) begin
             #(STEP_NS);

@@ -121,11 +121,14 @@ proc model_params::trim_figures {c1 c2} {
 }
 
 # Every key of the model from the block decks, as a dict of value lists
-proc model_params::measure {folder header netlist root} {
+# With comparator 0 the comparator deck is left out, and so are comp_ratio and comp_offset,
+# for a bench that holds the search in reset.
+proc model_params::measure {folder header netlist root {comparator 1}} {
     variable decks
     variable cubic_range
     file mkdir $folder
     foreach name $decks {
+        if {$name eq "comparator_split" && !$comparator} { continue }
         set figures($name) [run_deck $folder $header $netlist $root $name]
     }
 
@@ -154,14 +157,17 @@ proc model_params::measure {folder header netlist root} {
     }
     set fit [ota_fit $outputs $inputs $beta $cubic_range]
 
-    set split $figures(comparator_split)
-    foreach flag {edge_high edge_low} {
-        if {[number $split $flag] != 0} {
-            error "comparator split: the trip ratio lies at an edge of its bisection window ($flag)"
+    set trip {}
+    if {$comparator} {
+        set split $figures(comparator_split)
+        foreach flag {edge_high edge_low} {
+            if {[number $split $flag] != 0} {
+                error "comparator split: the trip ratio lies at an edge of its bisection window ($flag)"
+            }
         }
+        set trip [split_trip [number $split v1_high] [number $split trip_high] \
+            [number $split v1_low] [number $split trip_low]]
     }
-    set trip [split_trip [number $split v1_high] [number $split trip_high] \
-        [number $split v1_low] [number $split trip_low]]
 
     set bias $figures(bias_levels)
     return [dict create \
@@ -176,8 +182,7 @@ proc model_params::measure {folder header netlist root} {
         ota_offset [number $ota ota_offset] \
         ota_cubic [dict get $fit ota_cubic] \
         kick [number $bias kick_v] \
-        comp_ratio [dict get $trip comp_ratio] \
-        comp_offset [dict get $trip comp_offset]]
+        {*}$trip]
 }
 
 # Write a parameter file that model/curlew_if.sv reads
@@ -185,6 +190,10 @@ proc model_params::write {path parameters} {
     variable keys
     set lines [list "# model parameters, written by scripts/lib/model_params.tcl from block simulations"]
     foreach {key count} $keys {
+        if {$key in {comp_ratio comp_offset} && ![dict exists $parameters comp_ratio]
+            && ![dict exists $parameters comp_offset]} {
+            continue
+        }
         if {![dict exists $parameters $key]} {
             error "model parameters: no $key"
         }
