@@ -150,8 +150,11 @@ Cases of the second reading
        feedback bank, so the centre gain falls to about -1.15 dB while Q and f0 look right.
      - Held for the plan as fixed: the capture has its own capture node and phie switch per
        side, apart from the early node.
-     - gain bench at tt. Run 1: -0.56 dB, where charge sharing alone would cost about 1.15 dB. The project row ``gain_tt_capture_node`` holds the gain at tt to +-1.0 dB so that the case would show. Path timing with the capture banks connected waits
-       for the mismatch run of the image row.
+     - gain bench at tt. Run 1: -0.56 dB, where charge sharing alone would cost about 1.15 dB. The project row ``gain_tt_capture_node`` holds the gain at tt to +-1.0 dB so that the case would show. Path timing with the capture banks connected comes from the image bench, whose path deck
+       (benches/image_paths.sp) has the capture node and its phie switch apart from the early node. In CI 8 its
+       eight mismatch samples put the paths' sampling instants 4 to 23 ps apart (above the plan's 5 ps
+       budget, while the deck's own floor without mismatch is about 11 ps, doc/failures/image-path-deck.md) and the
+       8.32 MHz image 58.8 to 76.2 dB below the input (model), against 50 dB.
    * - B
      - No run applies mismatch to the calibration, so a large comparator offset passes the
        trimmed-Q row.
@@ -161,8 +164,10 @@ Cases of the second reading
      - The comparator with its divider is a 30-sample row (``comparator_trip_mismatch``,
        unmet: trip-ratio sigma of at least 0.0154 against about 0.003), the OTA offset
        another (``ota_offset``), and ``make mismatch`` runs the whole section's search on
-       8 samples, all inside 25.2 to 30.8. The model's search fed with those offsets is not
-       built yet (``review_calibration_mismatch`` in signoff/pending).
+       8 samples, all inside 25.2 to 30.8. The calibration bench feeds the comparator, divider and OTA of each fixed-seed sample
+       on transistors into the model's search, with the project row ``calibration_mismatch``. In CI 8 its
+       four samples trimmed to codes 21, 12, 19 and 14 and Q 25.78 to 30.14, all inside 25.2 to 30.8,
+       with comparator offsets of -7.8 to +8.4 mV.
    * - C
      - Q is never checked at a temperature other than that of the power-up trim.
      - The ring-down at each temperature extreme with the code found at the other, held to

@@ -19,9 +19,9 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Runs of commits before ee015d9 (CI 2, run P and the older runs that the text names) come from the schematic throughout; the crossings and mismatch runs below simulate the OTA extracted, as each says. The model is not built yet, so no figure comes from the model. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
+The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Runs of commits before ee015d9 (CI 2, run P and the older runs that the text names) come from the schematic throughout; the crossings and mismatch runs below simulate the OTA extracted, as each says. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
 
-"CI 6" is the clean-clone `.ci/run` of commit 7410d9d with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending.
+The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section, with its curves. "CI 8" is the clean-clone `.ci/run` of commit c8a5671 with an empty HOME on 8 cores: 143 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. It read the same figures as CI 6 in every row that CI 6 had. "CI 6" is the clean-clone `.ci/run` of commit 7410d9d with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
 |---|---|---|---|---|---|
@@ -45,14 +45,27 @@ The OTA is drawn, and every figure marked "CI 6" that comes from a bench with th
 | track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 6, schematic |
 | V1 of the search, budget 0.34 V, printed | 0.341 | 0.316 | 0.314 | 0.355 | startup, CI 6 |
 | output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.29 to 0.64 V | 0.22 to 0.60 V | 0.23 to 0.67 V | startup, CI 6 |
+| model Q against the ring-down at code 16, at most 5% | 1.51 | 1.44 | 32.9 (unmet) | 23.6 (unmet) | model, CI 8 |
+| gain_model, -1.5 to 1.5 dB | 0.00 | 0.01 | -5.50 (unmet) | -3.35 (unmet) | model, CI 8 |
+| code found by the model's search, printed | 16 | 16 | 0 | 5 | model, CI 8 |
+| im3, at most 1% (stretch) | 0.0076 | 0.0077 | 0.0173 | 0.0077 | model, CI 8 |
+| group_delay, three sections, at most 1 us (stretch) | 0.50 | 0.50 | 0.49 | 0.52 | model, CI 8 |
+| image, at least 50 dB, 8 samples | 58.8 to 76.2 | | | | image, model, CI 8 |
+| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 25.78 to 30.14 (codes 21, 12, 19, 14) | | | | calibration, model, CI 8 |
+| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | model bench, CI 8, schematic |
+| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | model bench, CI 8, schematic |
+| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | model bench, CI 8, schematic |
+| logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, CI 8, RTL and routed netlist |
+| flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow, CI 8 |
+| flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow, CI 8 |
 
-q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.65. The noise row takes C1 at the codes in the table, and its OTA term dominates. The planted circuit fault (Ca and Cb swapped in the comparator's divider) failed the comparator_trip row, and the planted layout fault failed lvs, as they must. With the OTA extracted, the search at tt ends on code 14 where the schematic OTA gave 16 (CI 2); its last decisions at tt are near ties (doc/failures/section-bench-run-time.md).
+q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.65. The noise row takes C1 at the codes in the table, and its OTA term dominates. The planted circuit faults (Ca and Cb swapped in the comparator's divider, and a trim unit on the summing plate) failed the comparator_trip and trim_monotonic rows, the planted logic fault (sv2 one slot late) failed logic_bench, and the planted layout fault failed lvs, as they must (CI 8). With the OTA extracted, the search at tt ends on code 14 where the schematic OTA gave 16 (CI 2); its last decisions at tt are near ties (doc/failures/section-bench-run-time.md).
 
 "CI 2", the clean-clone run of commit 854f14c with the OTA as a schematic, read q_trimmed 27.73, 27.77, 27.79 and 28.31, q_drift 27.31, 26.93, 28.77 and 28.76, pm_differential 73.6, 76.4, 76.9 and 71.7 deg and ota_dc_gain 70.9, 72.9, 59.4 and 62.6 dB at tt, ss_cold, ss_hot and ff_hot, and gain_tt -0.10 dB.
 
 ## CI run
 
-CI 6 took 20.3 minutes on 8 cores. `signoff run` of the section took 9,201 s of user time (153.3 CPU-minutes) and that of the OTA's configuration 55 s, over the 150 CPU-minutes that keep CI within two hours on a 2-core machine; this is on signoff/pending (ci_cpu_time, doc/failures/ci-cpu-time-extracted-ota.md). CI 3 (commit b086bb5) was green too and took 21.5 minutes and 9,801 s. CI 4 (commit 3af90dc) and CI 5 (commit cfb41fb) simulated the OTA from two merged netlists, and failed ota_offset and two decks at ss_cold; that change was taken back. CI 2 took 19.4 minutes and 8,409 s with the OTA as a schematic. The runs of CI 6, each with up to seven others on the machine, in minutes:
+CI 8 took 37.8 minutes on 8 cores. `signoff run` of the section took 11,435 s of user time (190.6 CPU-minutes), over the 150 CPU-minutes that keep CI within two hours on a 2-core machine and over the 30-minute aim (ci_cpu_time on signoff/pending). It added the model bench at four corners (about 5 CPU-minutes each, 3 of them in its transistor ring-down at code 16), the planted trim fault, which reruns the model bench at every corner, the image bench (8 samples of about 2.4 CPU-minutes), the calibration bench (4 samples of about 2.4 CPU-minutes), and the logic and flow benches (seconds, after the 80 CPU-seconds of `make flow`). The tables below are from CI 6. CI 6 took 20.3 minutes on 8 cores. `signoff run` of the section took 9,201 s of user time (153.3 CPU-minutes) and that of the OTA's configuration 55 s, over the 150 CPU-minutes that keep CI within two hours on a 2-core machine; this is on signoff/pending (ci_cpu_time, doc/failures/ci-cpu-time-extracted-ota.md). CI 3 (commit b086bb5) was green too and took 21.5 minutes and 9,801 s. CI 4 (commit 3af90dc) and CI 5 (commit cfb41fb) simulated the OTA from two merged netlists, and failed ota_offset and two decks at ss_cold; that change was taken back. CI 2 took 19.4 minutes and 8,409 s with the OTA as a schematic. The runs of CI 6, each with up to seven others on the machine, in minutes:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | CPU-minutes |
 |---|---|---|---|---|---|
@@ -138,7 +151,7 @@ The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high agains
 
 ## Running
 
-The project needs the `signoff` command (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with XSPICE d_cosim and its Icarus library ivlng.so, Icarus Verilog 13, Magic, netgen and KLayout (which signoff and the layout script call), tclsh 8.6 with tcllib, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Debian packages and checks the rest.
+The project needs the `signoff` command (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with XSPICE d_cosim and its Icarus library ivlng.so, Icarus Verilog 13, Magic, netgen and KLayout (which signoff and the layout script call), tclsh 8.6 with tcllib, GNU make, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME` (platform ihp-sg13g2, for `make flow`) and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Debian packages and checks the rest. `make datasheet RUN=build/signoff/curlew_if LABEL=...` redraws the datasheet's plots from a run's bench folders and needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 Set up and run the main job, the whole section's start-up search and ring-down at the typical corner:
 
@@ -198,4 +211,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason, and CI prints it. Not met: the comparator's offset under mismatch (and with it one of the eight whole-section mismatch samples, which trims above 30.8), the ring-down at the slow, cold, bcs crossing (no operating point with KLU), the bench times, CI's CPU time and the simulator tolerance against the Q budget. The OTA configuration's loop row stays open because signoff holds it to the schematic while the bias block in its deck is not drawn (a 'tool:' row). Not built yet: the real-number model (and with it the gain_model, q_model_agreement, image, im3 and group_delay rows, and the search fed with the offsets of a mismatch run), the logic's own bench, reset test and flow, and two of the four planted faults. The planted circuit fault (tests/faults/comparator_divider_swap.patch, Ca and Cb swapped) and the planted layout fault (tests/faults/layout_pair_gates_swapped.patch) are in. doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every row that is not met, each with its reason, and CI prints it. Every part of the specification is built. Not met: the model's centre gain and Q at the two hot corners, where the OTA's slow settling tail reads as a one-slot leak of 3 to 5% (doc/failures/model-settling-tail-hot.md), the comparator's offset under mismatch (and with it one of the eight whole-section mismatch samples, which trims above 30.8), the ring-down at the slow, cold, bcs crossing (no operating point with KLU), the bench times, CI's CPU time and the simulator tolerance against the Q budget. The OTA configuration's loop row stays open because signoff holds it to the schematic while the bias block in its deck is not drawn (a 'tool:' row). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the model bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.

@@ -1,0 +1,129 @@
+# Curlew-IF datasheet
+
+Curlew-IF is one 10.7 MHz switched-capacitor bandpass section for the IF strip of a car radio tuner on IHP SG13G2. It is fully differential and second order, a three-path N-path resonator with orthogonal hardware modulation after "A 10.7-MHz CMOS SC Radio IF Filter Using Orthogonal Hardware Modulation" (Quinn, van Hartingsveldt and van Roermund, IEEE Journal of Solid-State Circuits, December 2000, Sections III and IV). At power-up a successive-approximation search trims a damping capacitor so that the section Q is 28 at any process, supply and temperature, with no external part. Three sections in cascade give an overall Q near 55, about 195 kHz of 3 dB bandwidth.
+
+## How it works
+
+The sample clock fs is 28.53 MHz, so a slot lasts 35.05 ns. Each of the three paths takes one slot in three. The output sample m comes from path m mod 3:
+
+    Vout(m) = [C1 Vin(m-1) - C2 Vout(m-4)] / (C1 + C2)
+    H(z) = b z^-1 / (1 + a z^-4),   a = C2 / (C1 + C2),   b = C1 / (C1 + C2)
+
+The poles sit at fs/8 (3.566 MHz) and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a). The centre gain of the samples, b/(1-a), is 1 for any C1, so the trim moves Q and leaves the gain at 0 dB. One OTA serves all three paths, so it adds no mismatch between them.
+
+```
+ inp/inn ──► th3: bootstrapped input switch per path and side ──► resonator: C1[k] + trim ‖ C2[k][bank]
+             one early switch per side to vsum (opens at phie fall)      │  capture bus, own phie switch
+                                                                         ▼
+ phi1..3, phie ──► phase_decoder (bank bit, switch drives, cma/cmb)     ota (pMOS telescopic, SC CMFB) ──► outp/outn
+ bias: vsum, vocm, kick taps, OTA references                             │
+ outp/outn ──► comparator (divider D = Ca/Cb, StrongARM, latch) ──► cal_search ──► trim[4:0], mute, quench, kick
+```
+
+The section has a second passband at fs/8 and images of f0 around multiples of fs/3 (17.83 MHz = fs - f0). The continuous-time prefilter ahead of the IF strip must remove both. The output is held for a slot, and the next section's C1 samples it at the phie fall, so every gain figure here is taken on those samples. An analyser on the held output sees the zero-order hold as well, sin(3 pi/8)/(3 pi/8) or -2.1 dB at f0.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| inp, inn | input | differential input, common mode near 0.55 V (the previous section's vocm) |
+| outp, outn | output | differential output around vocm (0.40 vdd), held for a slot, drives the next section's C1 |
+| phi1, phi2, phi3 | input | non-overlapping path phases, 9.51 MHz, one slot high with 0.5 ns gaps |
+| phie | input | early phase at 28.53 MHz, falls 3 ns before each slot ends |
+| ibias | input | 10 uA into the pin |
+| rst_n | input | low holds code 16 and lets the section filter untrimmed |
+| done | output | high once the search has finished and the input is connected |
+| trim[4:0] | output | damping code, for test |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| supply | 1.14 to 1.26 V |
+| temperature | -40 to 125 C |
+| sample clock | 28.53 MHz, edges of 0.2 ns through 100 ohm |
+| bias current | 10 uA |
+| input | differential, from a source of 200 ohm or less, common mode near 0.55 V |
+| load | the next section's track-and-hold and C1 (about 331 fF per path and side) |
+| signal | 0.52 V differential peak at the output at ss, 1.14 V and -40 C |
+
+The signed-off corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C, passives wcs), ss_hot (1.14 V, 125 C, wcs) and ff_hot (1.26 V, 125 C, bcs).
+
+## Start-up calibration
+
+While rst_n is low the code is 16 and the section filters. Once rst_n rises the logic synchronises it, mutes the input and runs five trials of 20 slots, MSB first. Each trial quenches the resonator for three slots, kicks it from the kick taps (about 0.4 V differential), samples V1 four slots later on the comparator's divider and V2 sixteen slots after that, at the same phase of both resonances. V2 above D V1, D = 0.507, means too little damping, so the trial bit is kept. The code is then held, the input is connected and done rises, 107 sample-clock cycles after the release. The search runs once. A section trimmed at one temperature extreme keeps its Q at the other (the q_drift figures below).
+
+## Performance
+
+Every figure below is from "CI 8", the clean-clone CI run named in the README, unless a row says otherwise. "Extracted" means that the run simulates the drawn OTA from its extracted layout (capacitance only) with every other block as a schematic, since the OTA is the only drawn block. "Schematic" means no OTA is in the deck. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|
+| search length, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, extracted |
+| Q after trim, 25.2 to 30.8 | 28.59 | 27.64 | 27.43 | 28.06 | startup, extracted |
+| code found | 14 | 16 | 14 | 14 | startup, extracted |
+| Q at the other temperature extreme with that code, 25.2 to 30.8 | 28.02 | 26.65 | 28.65 | 28.73 | startup, extracted |
+| Q before trim at code 16, printed | 27.60 | 27.67 | 26.65 | 27.16 | ringdown, extracted |
+| f0 before trim, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.693 | 10.697 | ringdown, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | -0.14 | | | | gain, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | 0.00 | 0.01 | -5.50 (unmet) | -3.35 (unmet) | model |
+| supply power, at most 5 mW | 1.37 | | | | gain, extracted |
+| differential loop phase margin, at least 60 deg | 71.9 | 75.0 | 75.4 | 69.5 | dmloop, extracted |
+| common-mode loop phase margin, at least 60 deg | 88.2 | 78.2 | 95.9 | 110.3 | cmloop, extracted |
+| OTA DC gain, at least 50 dB | 70.8 | 72.7 | 59.4 | 62.6 | dmloop, extracted |
+| power-up settling, at most 2 us | 0.52 | 0.45 | 0.52 | 0.73 | powerup, extracted |
+| output noise over 200 kHz, at most 200 uVrms (an estimate) | 99.3 | | 121.5 | 135.6 | noise, extracted |
+| image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 58.8 to 76.2 | | | | image, model with paths from a mismatch run on schematics |
+| model Q against the transistor ring-down at code 16, at most 5% | 1.51 | 1.44 | 32.9 (unmet) | 23.6 (unmet) | model against ringdown, extracted |
+| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.0076 | 0.0077 | 0.0173 | 0.0077 | model |
+| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.50 | 0.50 | 0.49 | 0.52 | model |
+| trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 25.78 to 30.14 | | | | calibration, model with comparator and OTA offsets on transistors |
+| OTA offset, within 6 mV at 3 sigma, 30 samples | -5.09 to 5.17 | | | | ota_offset, extracted |
+| comparator trip ratio, 0.4961 to 0.5175 | 0.5059 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, schematic |
+| comparator trip ratio under mismatch, 30 samples | 0.4911 to 0.5229, 17 outside (unmet) | | | | comparator_trip, schematic |
+| trim LSB at code 8, at most 2.1% of Q | 2.09 | 2.09 | 2.09 | 2.10 | model bench, C1 by code on schematics |
+| trim range below and above code 16, at least 20% and 40% | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | model bench, C1 by code on schematics |
+| switch settling against its budget, at most 1 | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, schematic |
+| bootstrapped switch on-resistance, at most 1000 ohm | 277 | 347 | 375 | 274 | switch_ron, schematic |
+
+The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 8): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
+
+## Curves
+
+The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 7, the clean-clone run of commit 1861aa4. Its figures are the ones in the table above, because the two runs simulate the same circuits and benches with the same seeds.
+
+![Model response](plots/response.png)
+
+The model's response at tt, one section and three in cascade, on the output samples at phie fall. The shaded band is +-100 kHz around 10.7 MHz. The marker at 8.32 MHz gives the worst image of the image bench's eight samples.
+
+![Ring-down after the search](plots/ringdown.png)
+
+The ring-down after the search at each corner, extracted. The kick excites both resonances equally, so every fourth sample carries the signal.
+
+![Q against trim code](plots/q_code.png)
+
+Q against trim code from the capacitor ratio of C1 by code (model bench), with the transistor ring-downs at code 16 and after the search. The band is 25.2 to 30.8. The transistor points sit 1.5 to 5% below the ratio, which is the OTA's loss per pass.
+
+![OTA loop gain](plots/ota_loop.png)
+
+The OTA's differential loop gain and phase in the readout configuration at each corner, extracted, with the heavy load of the capture phase.
+
+![OTA layout](ota_layout.png)
+
+The drawn OTA, 90.7 by 167.5 um.
+
+## The model
+
+model/curlew_if.sv is a real-number SystemVerilog model of one section with the ports of the SPICE cell (less supplies and ibias), for a chip-level testbench in Icarus. It takes the phases, the search logic's controls and a real differential input, and gives the output and the comparator's decision. Each instance reads a parameter file (the PARAMS parameter or `+curlew_if_params=PATH`) with C1 by code, each path's C1 and C2 banks and sampling instant, the summing-node capacitance, the OTA's gain, settling leak, offset and cubic, the kick, vocm and the comparator's ratio and offset. The model bench writes that file from block simulations at its corner (scripts/lib/model_params.tcl). Drive the input in steps of 0.1 ns or finer, because the model interpolates it to each path's sampling instant.
+
+At tt and ss_cold the model's Q is within 1.5% of the transistors'. At 125 C it is not yet usable for Q or gain. The OTA settles a readout step there with a slow tail, and the settling deck turns that tail into a one-slot leak of 3 to 5%, far more than the transistors lose.
+
+## Not met
+
+- The model's centre gain and Q at ss_hot and ff_hot (doc/failures/model-settling-tail-hot.md). The transistor rows at those corners are met.
+- The comparator's trip ratio under mismatch. Its sigma is at least 0.0117 against about 0.003, so 17 of 30 samples lie outside 0.4961 to 0.5175. The whole-section search under mismatch trimmed one of eight samples to Q 30.92, above 30.8 (README, Mismatch). An offset-stored comparator or one with a real preamplifier is needed.
+- The differential loop row of the OTA's own configuration stays open because the bias block in its deck is not drawn. The figure is met on the extracted OTA.
+- CI's CPU time and the bench times (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
+
+The calibration row under mismatch has only four samples, to keep CI's CPU time down, so it shows the comparator's offset at work rather than a yield.
