@@ -7,13 +7,6 @@ source [file join $here lib decks.tcl]
 source [file join $here lib model_params.tcl]
 source [file join $here lib model_bench.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 # the search ends about 3.85 us after reset is released at 0.1 us
 set search_stop_ns 4200
 # the ring-down window of benches/ringdown.sp, so the model reads Q as the transistors do
@@ -22,9 +15,9 @@ set ringdown_stop_ns 1400
 
 proc main {} {
     set root [file dirname $::here]
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set folder [decks::environment SIGNOFF_DIR]
+    set header [decks::environment SIGNOFF_HEADER]
+    set netlist [decks::environment SIGNOFF_NETLIST]
 
     set parameters [model_params::measure [file join $folder model] $header $netlist $root]
     set parameter_file [file join $folder calibration.params]

@@ -7,26 +7,6 @@
 source [file join [file dirname [info script]] lib samples.tcl]
 package require cmdline
 
-# Amplitudes of sinusoids of known frequencies through samples, by one least-squares fit
-proc tone_amplitudes {times values frequencies} {
-    set pi [expr {acos(-1)}]
-    set rows {}
-    foreach time $times {
-        set row {}
-        foreach frequency $frequencies {
-            set phase [expr {2.0 * $pi * $frequency * $time}]
-            lappend row [expr {cos($phase)}] [expr {sin($phase)}]
-        }
-        lappend rows [linsert $row end 1.0]
-    }
-    set fit [samples::least_squares $rows $values]
-    set amplitudes {}
-    foreach {c s} [lrange $fit 0 end-1] {
-        lappend amplitudes [expr {hypot($c, $s)}]
-    }
-    return $amplitudes
-}
-
 proc main {argv} {
     set options {
         {data.arg  "" "wrdata file with v(phie), v(outp) and v(outn)"}
@@ -65,7 +45,7 @@ proc main {argv} {
         [samples::values_at $times [dict get $wave v(outn)] $instants]]
 
     set frequencies [list $low $high [expr {2.0 * $low - $high}] [expr {2.0 * $high - $low}]]
-    lassign [tone_amplitudes $instants $output $frequencies] tone_low tone_high product_low product_high
+    lassign [samples::tone_amplitudes $instants $output $frequencies] tone_low tone_high product_low product_high
     if {$tone_low <= 0.0 || $tone_high <= 0.0} {
         error "no output at the tones"
     }

@@ -7,13 +7,6 @@ source [file join $here lib paths.tcl]
 source [file join $here lib model_params.tcl]
 source [file join $here lib model_bench.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 # stimulus of the path deck
 # The levels stay inside 0.15 V differential and the slopes inside 0.06 V/ns, six times the
 # steepest slope of a 0.2 V tone at 8.32 MHz, so the input stays within 0.34 V differential.
@@ -40,9 +33,9 @@ proc path_figures {root folder header netlist} {
 
 proc main {} {
     set root [file dirname $::here]
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set folder [decks::environment SIGNOFF_DIR]
+    set header [decks::environment SIGNOFF_HEADER]
+    set netlist [decks::environment SIGNOFF_NETLIST]
 
     # paths first, so their figures are in the log whatever the block decks do
     set measured [path_figures $root $folder $header $netlist]

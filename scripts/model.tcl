@@ -27,13 +27,6 @@ set cascade_window {1.9e-6 42e-6}
 set group_delay_span_hz 100e3
 set group_delay_step_hz 10e3
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 proc measurement {root script arguments} {
     if {[catch {exec tclsh [file join $root scripts $script] {*}$arguments 2>@1} output]} {
         error "$script: $output"
@@ -47,9 +40,9 @@ proc show {name value {format %.6g}} {
 
 proc main {} {
     set root [file dirname $::here]
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set folder [decks::environment SIGNOFF_DIR]
+    set header [decks::environment SIGNOFF_HEADER]
+    set netlist [decks::environment SIGNOFF_NETLIST]
 
     # model parameters from the block decks
     set parameters [model_params::measure [file join $folder blocks] $header $netlist $root]

@@ -6,26 +6,6 @@
 source [file join [file dirname [info script]] lib samples.tcl]
 package require cmdline
 
-# Amplitudes of tones of known frequency through samples, fitted together with a mean
-proc tone_amplitudes {times values frequencies} {
-    set rows {}
-    set pi [expr {acos(-1)}]
-    foreach time $times {
-        set row {}
-        foreach frequency $frequencies {
-            set angle [expr {2.0 * $pi * $frequency * $time}]
-            lappend row [expr {cos($angle)}] [expr {sin($angle)}]
-        }
-        lappend rows [concat $row 1.0]
-    }
-    set solution [samples::least_squares $rows $values]
-    set result {}
-    foreach {c s} [lrange $solution 0 end-1] {
-        lappend result [expr {hypot($c, $s)}]
-    }
-    return $result
-}
-
 proc main {argv} {
     set options {
         {data.arg      "" "wrdata file with v(phie), v(outp), v(outn), v(inp) and v(inn)"}
@@ -68,8 +48,8 @@ proc main {argv} {
     set input [samples::difference \
         [samples::values_at $times [dict get $wave v(inp)] $instants] \
         [samples::values_at $times [dict get $wave v(inn)] $instants]]
-    lassign [tone_amplitudes $instants $output [list $tone $image $other]] out_tone out_image
-    set in_tone [lindex [tone_amplitudes $instants $input [list $tone]] 0]
+    lassign [samples::tone_amplitudes $instants $output [list $tone $image $other]] out_tone out_image
+    set in_tone [lindex [samples::tone_amplitudes $instants $input [list $tone]] 0]
     if {!($in_tone > 0.0) || !($out_image > 0.0)} {
         error "no input tone or no image to compare (input $in_tone, image $out_image)"
     }

@@ -7,13 +7,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib decks.tcl]
 package require cmdline
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 proc window {text option} {
     set bounds [split $text ,]
     if {[llength $bounds] != 2 || ![string is double -strict [lindex $bounds 0]]
@@ -52,10 +45,10 @@ proc main {argv} {
     }
 
     set root [file dirname $::here]
-    set folder [environment SIGNOFF_DIR]
-    set header_path [environment SIGNOFF_HEADER]
-    set netlist_path [environment SIGNOFF_NETLIST]
-    set temperature [environment SIGNOFF_TEMP]
+    set folder [decks::environment SIGNOFF_DIR]
+    set header_path [decks::environment SIGNOFF_HEADER]
+    set netlist_path [decks::environment SIGNOFF_NETLIST]
+    set temperature [decks::environment SIGNOFF_TEMP]
 
     # search
     set search_deck [decks::read_file [file join $root $option(search)]]

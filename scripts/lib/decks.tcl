@@ -14,6 +14,14 @@ proc decks::read_file {path} {
     return $text
 }
 
+# A variable that signoff sets for a command bench
+proc decks::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this as a signoff command bench"
+    }
+    return $::env($name)
+}
+
 proc decks::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

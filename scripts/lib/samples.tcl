@@ -233,6 +233,26 @@ proc samples::ringdown_modes {values sample_rate} {
     return [lsort -real -index 0 $modes]
 }
 
+# Amplitudes of tones of known frequency through samples, by one least-squares fit with a mean
+proc samples::tone_amplitudes {times values frequencies} {
+    set pi [expr {acos(-1)}]
+    set rows {}
+    foreach time $times {
+        set row {}
+        foreach frequency $frequencies {
+            set phase [expr {2.0 * $pi * $frequency * $time}]
+            lappend row [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        lappend rows [linsert $row end 1.0]
+    }
+    set fit [samples::least_squares $rows $values]
+    set amplitudes {}
+    foreach {c s} [lrange $fit 0 end-1] {
+        lappend amplitudes [expr {hypot($c, $s)}]
+    }
+    return $amplitudes
+}
+
 # Transform of samples at the given instants, at one frequency, as {re im}
 proc samples::transform {instants values frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
