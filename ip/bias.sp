@@ -55,8 +55,16 @@ xs3 vocm vkn vss rppd w=2u l=10.5u $ 1.33 kohm
 xs4 vkn vss vss rppd w=2u l=14.6u $ 1.87 kohm
 
 * reservoir capacitors
-xcsum vsum vss cap_cmim w=45u l=45u $ 3 pF against the switch charge on vsum
-xcocm vocm vss cap_cmim w=36u l=36u $ 2 pF, refresh charge of the CMFB and the comparator plates
+* The kit's cap_cmim generator draws at most 30 um a side, so the two large reservoirs
+* are split into four equal squares each.
+xcsum_1 vsum vss cap_cmim w=22.5u l=22.5u $ four together 3 pF against the switch charge on vsum
+xcsum_2 vsum vss cap_cmim w=22.5u l=22.5u $ as xcsum_1
+xcsum_3 vsum vss cap_cmim w=22.5u l=22.5u $ as xcsum_1
+xcsum_4 vsum vss cap_cmim w=22.5u l=22.5u $ as xcsum_1
+xcocm_1 vocm vss cap_cmim w=18u l=18u $ four together 2 pF, refresh charge of the CMFB and the comparator plates
+xcocm_2 vocm vss cap_cmim w=18u l=18u $ as xcocm_1
+xcocm_3 vocm vss cap_cmim w=18u l=18u $ as xcocm_1
+xcocm_4 vocm vss cap_cmim w=18u l=18u $ as xcocm_1
 xckp vkp vss cap_cmim w=26u l=26u $ 1 pF, one kick capture per trial
 xckn vkn vss cap_cmim w=26u l=26u $ as xckp
 xccp vcascp vss cap_cmim w=18u l=18u $ 0.5 pF, holds the cascode gates

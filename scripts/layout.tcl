@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Draw the OTA with Magic and write build/layout/ota.gds, and its picture with --png
+# Draw the OTA and the bias block with Magic into build/layout, and the OTA's picture with --png
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 if {![info exists env(PDK_ROOT)]} {
@@ -14,31 +14,45 @@ if {![file exists $rc]} {
 
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
-file delete -force $out_dir/ota.gds
 set env(LAYOUT_DIR) $out_dir
-set log $out_dir/magic.log
 
 # Magic exits 0 after most script errors, so the log is read as well
-set status [catch {exec magic -dnull -noconsole -rcfile $rc [file normalize layout/ota.tcl] >& $log}]
-set channel [open $log r]
-set text [read $channel]
-close $channel
-set failed $status
-foreach pattern {{problems occurred} {Error} {error while} {invalid command}} {
-    if {[string first $pattern $text] >= 0} {
-        puts stderr "magic: '$pattern' in $log"
+proc draw {cell} {
+    global rc out_dir
+    set gds $out_dir/$cell.gds
+    file delete -force $gds
+    set log $out_dir/$cell.magic.log
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file normalize layout/$cell.tcl] >& $log}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set failed $status
+    foreach pattern {{problems occurred} {Error} {error while} {invalid command}} {
+        if {[string first $pattern $text] >= 0} {
+            puts stderr "magic: '$pattern' in $log"
+            set failed 1
+        }
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        puts stderr "magic wrote no $gds"
         set failed 1
     }
+    if {$failed} {
+        puts stderr [join [lrange [split $text \n] end-20 end] \n]
+        exit 1
+    }
+    puts "wrote $gds"
 }
-if {![file exists $out_dir/ota.gds] || [file size $out_dir/ota.gds] == 0} {
-    puts stderr "magic wrote no $out_dir/ota.gds"
-    set failed 1
-}
-if {$failed} {
-    puts stderr [join [lrange [split $text \n] end-20 end] \n]
+
+draw ota
+draw bias
+
+# Magic writes the bias block's rppd resistors without EXTBlock, which the kit's LVS needs
+if {[catch {exec klayout -zz -r scripts/layout_extblock.py -rd gds=$out_dir/bias.gds 2>@1} message]} {
+    puts stderr "klayout could not mark the resistors of $out_dir/bias.gds: $message"
     exit 1
 }
-puts "wrote $out_dir/ota.gds"
+puts $message
 
 # picture for the docs: tclsh scripts/layout.tcl --png doc/ota_layout.png
 if {[lindex $argv 0] eq "--png" && [llength $argv] == 2} {
