@@ -2,8 +2,9 @@
 // comparator, for testbenches around rtl/cal_search.sv. Output sample m is read out by path
 // p = m mod 3 as Vout(m) = [C1 Vin(m-1) + C2 w(m-4)] / (C1 + C2), where the bank read holds
 // w = -Vout(m-4), zero after a quench or the kick taps after a kick. Each readout then loses
-// the OTA's closed-loop factor, its cubic and offset, and a settling leak of the previous
-// output sample. Every value comes from a parameter file measured on transistors.
+// the OTA's closed-loop factor and a further loss per pass, gets its cubic and offset, and
+// keeps a one-slot leak of the previous output sample. Every value comes from a parameter
+// file measured on transistors.
 `timescale 1ns / 1fs
 
 module curlew_if #(
@@ -35,13 +36,15 @@ module curlew_if #(
     //   c_sum        summing-node capacitance per side in readout (F)
     //   ota_gain     OTA differential DC gain (V/V)
     //   settle_leak  share of the previous output sample left at the end of a readout
+    //   readout_loss loss per pass of a readout beyond the OTA's finite gain
     //   ota_offset   OTA input offset as the offset bench reads it, v(sumn) - v(sump) (V)
     //   ota_cubic    cubic of the OTA's closed-loop transfer, Vout = y + ota_cubic y^3 (1/V^2)
     //   kick         differential value that a kick capture stores (V)
     //   comp_ratio   divider ratio D, so that dec = V2 > comp_ratio V1 + comp_offset
     //   comp_offset  comparator offset on that decision (V)
     // comp_ratio and comp_offset may be left out where the search stays in reset, as in the
-    // image bench; a comparator decision then stops the run.
+    // image bench; a comparator decision then stops the run. readout_loss may be left out
+    // for a made-up section, and is then zero.
     // The kit's cap_cmim has no voltage coefficient, so the model carries none.
 
     localparam real SECOND = 1.0e9;     // timescale units per second
@@ -62,10 +65,11 @@ module curlew_if #(
     real kick;
     real comp_ratio;
     real comp_offset;
+    real readout_loss;
     logic comparator_given;
 
     // loader
-    localparam int KEYS = 13;
+    localparam int KEYS = 14;
     localparam int MOST_VALUES = 40;
     string words [MOST_VALUES + 1];
     int    word_count;
@@ -86,7 +90,8 @@ module curlew_if #(
             9:  return "ota_cubic";
             10: return "kick";
             11: return "comp_ratio";
-            default: return "comp_offset";
+            12: return "comp_offset";
+            default: return "readout_loss";
         endcase
     endfunction
 
@@ -146,6 +151,7 @@ module curlew_if #(
 
         foreach (seen[k])
             seen[k] = 1'b0;
+        readout_loss = 0.0;
         if (path == "")
             $fatal(1, "curlew_if: no parameter file, set PARAMS or +curlew_if_params=PATH");
         file = $fopen(path, "r");
@@ -189,12 +195,13 @@ module curlew_if #(
                 10: kick = values[0];
                 11: comp_ratio = values[0];
                 12: comp_offset = values[0];
+                13: readout_loss = values[0];
             endcase
         end
         $fclose(file);
 
         for (int k = 0; k < KEYS; k++)
-            if (!seen[k] && k != 11 && k != 12)
+            if (!seen[k] && k != 11 && k != 12 && k != 13)
                 $fatal(1, "curlew_if: %s: missing key '%s'", path, key_name(k));
         if (seen[11] != seen[12])
             $fatal(1, "curlew_if: %s: comp_ratio and comp_offset go together", path);
@@ -207,6 +214,8 @@ module curlew_if #(
                 $fatal(1, "curlew_if: %s: path %0d has a capacitor that is not positive", path, p + 1);
         if (ota_gain <= 0.0 || c_sum < 0.0)
             $fatal(1, "curlew_if: %s: ota_gain must be positive and c_sum not negative", path);
+        if (readout_loss <= -1.0 || readout_loss >= 1.0)
+            $fatal(1, "curlew_if: %s: readout_loss lies outside -1 to 1", path);
         // A sample must be taken before its path reads out, 3.7 ns after the phie fall.
         for (int p = 0; p < 3; p++)
             if (t_sample_ns[p] < 0.0 || t_sample_ns[p] >= 3.0)
@@ -378,7 +387,7 @@ module curlew_if #(
 
         // closed-loop gain, cubic and offset of the OTA
         beta = (c1 + c2_read) / (c1 + c2_read + c_sum);
-        y = y * ota_gain * beta / (1.0 + ota_gain * beta);
+        y = y * ota_gain * beta / (1.0 + ota_gain * beta) * (1.0 - readout_loss);
         y = y + ota_cubic * y * y * y;
         y = y - ota_offset;
 

@@ -52,14 +52,15 @@ proc main {} {
     show c1_code_16_ff [expr {[lindex $c1 16] * 1e15}]
     show c2_path1_bank0_ff [expr {[lindex [dict get $parameters c2] 0] * 1e15}]
     show c_sum_ff [expr {[dict get $parameters c_sum] * 1e15}]
-    foreach key {vocm kick ota_gain settle_leak ota_cubic comp_ratio} {
+    foreach key {vocm kick ota_gain settle_leak readout_loss ota_cubic comp_ratio} {
         show $key [dict get $parameters $key]
+    }
+    foreach key {q_large q_fs8_large amplitude_large leak_large loss_large
+            q_small q_fs8_small amplitude_small loss_small ota_cubic_dc} {
+        show readout_$key [dict get $model_params::readout $key]
     }
     show ota_offset_mv [expr {[dict get $parameters ota_offset] * 1e3}]
     show comp_offset_mv [expr {[dict get $parameters comp_offset] * 1e3}]
-    dict for {name value} [model_params::trim_figures $c1 [dict get $parameters c2]] {
-        show $name $value
-    }
 
     # transistor ring-down at code 16
     set deck [decks::read_file [file join $root benches ringdown.sp]]

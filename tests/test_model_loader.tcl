@@ -44,15 +44,15 @@ check::run writer_keeps_every_key {
     set path [file join $::work rewritten.txt]
     model_params::write $path $::parameters
     set back [read_parameters $path]
-    if {[dict size $back] != 13} {
-        error "rewritten file holds [dict size $back] keys, expected 13"
+    if {[dict size $back] != 14} {
+        error "rewritten file holds [dict size $back] keys, expected 14"
     }
     check::near comp_ratio [dict get $back comp_ratio] [dict get $::parameters comp_ratio] 1e-9
 }
 check::run writer_leaves_out_the_comparator_pair {
     set back [read_parameters $::no_comparator]
-    if {[dict exists $back comp_ratio] || [dict exists $back comp_offset] || [dict size $back] != 11} {
-        error "expected the 11 keys without comp_ratio and comp_offset, got [dict keys $back]"
+    if {[dict exists $back comp_ratio] || [dict exists $back comp_offset] || [dict size $back] != 12} {
+        error "expected the 12 keys without comp_ratio and comp_offset, got [dict keys $back]"
     }
 }
 check::run writer_refuses_half_the_comparator_pair {
@@ -60,6 +60,7 @@ check::run writer_refuses_half_the_comparator_pair {
 }
 check::run writer_refuses_a_missing_key {
     must_error { model_params::write [file join $::work short.txt] [without $::parameters c_sum] }
+    must_error { model_params::write [file join $::work short.txt] [without $::parameters readout_loss] }
 }
 
 # loader in Icarus
@@ -99,6 +100,42 @@ check::run loader_refuses_half_the_comparator_pair {
         puts $channel "$key $values"
     }
     close $channel
+    must_error { ring $path }
+}
+proc write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {key values} $parameters {
+        puts $channel "$key $values"
+    }
+    close $channel
+}
+
+# A made-up section may leave the loss per pass out. A loss of a half must read out visibly
+# smaller than none, so the key is not ignored.
+check::run loader_takes_readout_loss {
+    set none [file join $::work no_loss.txt]
+    write_parameters $none [without $::parameters readout_loss]
+    ring $none
+    set lossless [samples::read_wrdata [file join $::work ring.txt] {time v(outp) v(outn)}]
+    set half [file join $::work half_loss.txt]
+    write_parameters $half [dict replace $::parameters readout_loss 0.5]
+    ring $half
+    set lossy [samples::read_wrdata [file join $::work ring.txt] {time v(outp) v(outn)}]
+    set peak_lossless 0.0
+    set peak_lossy 0.0
+    foreach p [dict get $lossless v(outp)] n [dict get $lossless v(outn)] {
+        set peak_lossless [expr {max($peak_lossless, abs($p - $n))}]
+    }
+    foreach p [dict get $lossy v(outp)] n [dict get $lossy v(outn)] {
+        set peak_lossy [expr {max($peak_lossy, abs($p - $n))}]
+    }
+    if {$peak_lossy > 0.6 * $peak_lossless} {
+        error "peak $peak_lossy with a loss of a half against $peak_lossless with none"
+    }
+}
+check::run loader_refuses_a_loss_of_one {
+    set path [file join $::work full_loss.txt]
+    write_parameters $path [dict replace $::parameters readout_loss 1.0]
     must_error { ring $path }
 }
 check::run loader_refuses_an_unknown_key {

@@ -11,9 +11,15 @@ namespace eval model_params {
     # keys in the order the file is written, with their value counts
     variable keys {
         vocm 1 c1 32 c1_gain 3 c2 6 t_sample 3 c_sum 1 ota_gain 1 settle_leak 1
-        ota_offset 1 ota_cubic 1 kick 1 comp_ratio 1 comp_offset 1
+        readout_loss 1 ota_offset 1 ota_cubic 1 kick 1 comp_ratio 1 comp_offset 1
     }
-    variable decks {resonator_caps ota_transfer ota_settle comparator_split bias_levels}
+    variable decks {resonator_caps ota_transfer readout_ringdown comparator_split bias_levels}
+    # ring-down windows of the readout deck after its kick at 0.21 us: from the first kicked
+    # readout near 0.34 V, and from 1.35 us near 0.05 V, 17 slots each
+    variable large_window {0.37e-6 0.97e-6}
+    variable small_window {1.35e-6 1.95e-6}
+    variable ringdown_code 16
+    variable readout {}
     # the cubic is fitted up to the peak output of the two-tone test, 0.3 V differential
     variable cubic_range 0.3
 }
@@ -82,6 +88,118 @@ proc model_params::ota_fit {outputs inputs beta range} {
     return [dict create ota_gain [expr {-1.0 / $g1}] ota_cubic [expr {$g3 / $beta}]]
 }
 
+# Loss per pass and one-slot leak of the readout from the pole radii of a ring-down, per slot,
+# of its centre mode (near 3 fs/8) and its lower mode (near fs/8). With no input the model
+# reads out
+#   v(m) = leak v(m-1) - (1 - leak) (1 - loss) closed_loop a v(m-4)
+# so its poles solve z^4 - leak z^3 + A = 0. A leak moves the two modes apart, by about
+# leak / (2 sqrt 2) in radius, and A sets their mean radius. A few rounds on the exact roots
+# match both radii. ratio is a = C2 / (C1 + C2) and closed_loop the OTA's finite-gain factor.
+proc model_params::readout_terms {r_centre r_lower ratio closed_loop} {
+    foreach value [list $r_centre $r_lower $ratio $closed_loop] {
+        if {![string is double -strict $value] || $value <= 0.0 || $value >= 1.0} {
+            error "readout terms: '$value' is not within 0 and 1"
+        }
+    }
+    set leak [expr {2.0 * sqrt(2.0) * ($r_lower - $r_centre)}]
+    set product [expr {(($r_centre + $r_lower) / 2.0) ** 4}]
+    for {set round 0} {$round < 20} {incr round} {
+        set centre 0.0
+        set lower 0.0
+        foreach pole [samples::monic_roots [list [expr {-$leak}] 0.0 0.0 $product]] {
+            lassign $pole re im
+            if {$im <= 0.0} { continue }
+            if {$re < 0.0} {
+                set centre [expr {hypot($re, $im)}]
+            } else {
+                set lower [expr {hypot($re, $im)}]
+            }
+        }
+        if {$centre == 0.0 || $lower == 0.0} {
+            error "readout terms: no pair of modes for leak $leak"
+        }
+        set leak [expr {$leak + 2.0 * sqrt(2.0) * (($r_lower - $r_centre) - ($lower - $centre))}]
+        set product [expr {$product * (($r_centre + $r_lower) / ($centre + $lower)) ** 4}]
+    }
+    set loss [expr {1.0 - $product / ((1.0 - $leak) * $ratio * $closed_loop)}]
+    return [dict create settle_leak $leak readout_loss $loss]
+}
+
+# Pole radii and amplitude of a ring-down window of a slot waveform: the radii per slot of
+# the centre and lower modes, and the peak of a sine with the samples' RMS about their mean
+proc model_params::ringdown_window {wave from to} {
+    set times [dict get $wave time]
+    lassign [samples::slot_instants $wave $from $to ""] instants rate
+    set output [samples::difference \
+        [samples::values_at $times [dict get $wave v(outp)] $instants] \
+        [samples::values_at $times [dict get $wave v(outn)] $instants]]
+    set centre ""
+    set lower ""
+    foreach mode [samples::ringdown_modes $output $rate] {
+        lassign $mode frequency q radius
+        if {$frequency > $rate / 4.0} {
+            set centre $radius
+        } else {
+            set lower $radius
+        }
+    }
+    if {$centre eq "" || $lower eq ""} {
+        error "ring-down from $from to $to s does not show both modes"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$output] / [llength $output]}]
+    set power 0.0
+    foreach value $output {
+        set power [expr {$power + ($value - $mean) ** 2 / [llength $output]}]
+    }
+    return [dict create r_centre $centre r_lower $lower amplitude [expr {sqrt(2.0 * $power)}]]
+}
+
+# Readout terms from the two windows of the block ring-down. The small window gives the
+# leak, and the loss per pass at zero amplitude. The rise in loss from the small window to the
+# large one is read as a cubic c on the readout value, which for a sine of amplitude V costs
+# -3/4 c V^2 of its gain. Both modes ring together here, so the cubic may read up to 1.5 times
+# too large, which errs towards more distortion in the model.
+proc model_params::readout_fit {large small ratio closed_loop} {
+    set terms {}
+    foreach window [list $large $small] {
+        lappend terms [readout_terms [dict get $window r_centre] [dict get $window r_lower] \
+            $ratio $closed_loop]
+    }
+    lassign $terms large_terms small_terms
+    set high [dict get $large amplitude]
+    set low [dict get $small amplitude]
+    if {$high <= 1.5 * $low} {
+        error "readout fit: amplitudes $high and $low V are too close for a cubic"
+    }
+    set cubic [expr {-4.0 / 3.0 * ([dict get $large_terms readout_loss] - [dict get $small_terms readout_loss])
+        / ($high ** 2 - $low ** 2)}]
+    return [dict create \
+        settle_leak [dict get $small_terms settle_leak] \
+        readout_loss [expr {[dict get $small_terms readout_loss] + 0.75 * $cubic * $low ** 2}] \
+        ota_cubic $cubic \
+        leak_large [dict get $large_terms settle_leak] \
+        loss_large [dict get $large_terms readout_loss] \
+        loss_small [dict get $small_terms readout_loss]]
+}
+
+# Geometric means over the six path and bank pairs at one code of the capacitor ratio
+# a = C2 / (C1 + C2) and of the OTA's finite-gain factor, as the ring-down sees them
+proc model_params::mean_readout {c1 gains c2 c_sum ota_gain} {
+    set ratio 0.0
+    set closed_loop 0.0
+    foreach path {0 1 2} {
+        set c1_path [expr {$c1 * [lindex $gains $path]}]
+        foreach bank {0 1} {
+            set c2_bank [lindex $c2 [expr {2 * $path + $bank}]]
+            set total [expr {$c1_path + $c2_bank}]
+            set loop [expr {$ota_gain * $total / ($total + $c_sum)}]
+            set ratio [expr {$ratio + log($c2_bank / $total) / 6.0}]
+            set closed_loop [expr {$closed_loop + log($loop / (1.0 + $loop)) / 6.0}]
+        }
+    }
+    return [list [expr {exp($ratio)}] [expr {exp($closed_loop)}]]
+}
+
 # Trim figures from C1 by code against the banks' mean C2: the Q step of one LSB at code 8
 # (the mean of the steps either side) as a share of Q there, how far Q reaches below and
 # above its value at code 16, and the codes at which C1 fails to rise
@@ -120,19 +238,9 @@ proc model_params::trim_figures {c1 c2} {
         q_code_16 $q16]
 }
 
-# Every key of the model from the block decks, as a dict of value lists
-# With comparator 0 the comparator deck is left out, and so are comp_ratio and comp_offset,
-# for a bench that holds the search in reset.
-proc model_params::measure {folder header netlist root {comparator 1}} {
-    variable decks
-    variable cubic_range
-    file mkdir $folder
-    foreach name $decks {
-        if {$name eq "comparator_split" && !$comparator} { continue }
-        set figures($name) [run_deck $folder $header $netlist $root $name]
-    }
-
-    set caps $figures(resonator_caps)
+# C1 of path 1 by code, each path's C1 over that of path 1 at code 16, and the six C2 banks,
+# from the figures of the capacitor deck
+proc model_params::capacitors {caps} {
     set c1 {}
     for {set code 0} {$code < 32} {incr code} {
         lappend c1 [number $caps c1_code_$code]
@@ -145,6 +253,30 @@ proc model_params::measure {folder header netlist root {comparator 1}} {
     foreach bank {1_0 1_1 2_0 2_1 3_0 3_1} {
         lappend c2 [number $caps c2_$bank]
     }
+    return [list $c1 $gains $c2]
+}
+
+# Q of a mode at 3 fs/8 (eighths 3) or fs/8 (eighths 1) from its pole radius per slot
+proc model_params::window_q {radius eighths} {
+    expr {$eighths * acos(-1) / 8.0 / -log($radius)}
+}
+
+# Every key of the model from the block decks, as a dict of value lists. The block
+# ring-down's own figures are left in model_params::readout.
+# With comparator 0 the comparator deck is left out, and so are comp_ratio and comp_offset,
+# for a bench that holds the search in reset.
+proc model_params::measure {folder header netlist root {comparator 1}} {
+    variable decks
+    variable cubic_range
+    file mkdir $folder
+    foreach name $decks {
+        if {$name eq "comparator_split" && !$comparator} { continue }
+        set figures($name) [run_deck $folder $header $netlist $root $name]
+    }
+
+    set caps $figures(resonator_caps)
+    lassign [capacitors $caps] c1 gains c2
+    set c1_16 [lindex $c1 16]
 
     set ota $figures(ota_transfer)
     set c_sum [expr {[number $caps c_sum_resonator] + [number $ota c_in_ota]}]
@@ -156,6 +288,25 @@ proc model_params::measure {folder header netlist root {comparator 1}} {
         lappend inputs [number $ota transfer_in_$point]
     }
     set fit [ota_fit $outputs $inputs $beta $cubic_range]
+
+    # readout terms from the block ring-down
+    variable large_window
+    variable small_window
+    variable ringdown_code
+    variable readout
+    set wave [samples::read_wrdata [file join $folder readout_ringdown wave.txt] \
+        {time v(phie) v(outp) v(outn)}]
+    lassign [mean_readout [lindex $c1 $ringdown_code] $gains $c2 $c_sum [dict get $fit ota_gain]] \
+        ratio closed_loop
+    set large [ringdown_window $wave {*}$large_window]
+    set small [ringdown_window $wave {*}$small_window]
+    set readout [readout_fit $large $small $ratio $closed_loop]
+    foreach {name window} [list large $large small $small] {
+        dict set readout q_$name [window_q [dict get $window r_centre] 3]
+        dict set readout q_fs8_$name [window_q [dict get $window r_lower] 1]
+        dict set readout amplitude_$name [dict get $window amplitude]
+    }
+    dict set readout ota_cubic_dc [dict get $fit ota_cubic]
 
     set trip {}
     if {$comparator} {
@@ -178,9 +329,10 @@ proc model_params::measure {folder header netlist root {comparator 1}} {
         t_sample {0 0 0} \
         c_sum $c_sum \
         ota_gain [dict get $fit ota_gain] \
-        settle_leak [number $figures(ota_settle) settle_leak] \
+        settle_leak [dict get $readout settle_leak] \
+        readout_loss [dict get $readout readout_loss] \
         ota_offset [number $ota ota_offset] \
-        ota_cubic [dict get $fit ota_cubic] \
+        ota_cubic [dict get $readout ota_cubic] \
         kick [number $bias kick_v] \
         {*}$trip]
 }
