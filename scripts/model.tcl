@@ -45,7 +45,7 @@ proc main {} {
     set netlist [decks::environment SIGNOFF_NETLIST]
 
     # model parameters from the block decks
-    set parameters [model_params::measure [file join $folder blocks] $header $netlist $root]
+    set parameters [model_params::measure [file join $folder blocks] $header $netlist $root 1 1]
     set params [file join $folder model_params.txt]
     model_params::write $params $parameters
     set c1 [dict get $parameters c1]
@@ -57,7 +57,7 @@ proc main {} {
     }
     foreach key {q_large q_fs8_large amplitude_large leak_large loss_large
             q_small q_fs8_small amplitude_small loss_small ota_cubic_dc} {
-        show readout_$key [dict get $model_params::readout $key]
+        show readout_$key [dict get $model_params::readout_figures $key]
     }
     show ota_offset_mv [expr {[dict get $parameters ota_offset] * 1e3}]
     show comp_offset_mv [expr {[dict get $parameters comp_offset] * 1e3}]

@@ -74,9 +74,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn)
-* The kick's first readout is near 0.34 V. The large window opens five slots later and the
-* small one 1.1 us after the kick, near a fifth of that amplitude.
-tran 0.5n 2.05u 0 2n
+* The kick's first readout, near 0.34 V, comes at 0.38 us. The small-amplitude window runs
+* from 1.0 to 1.6 us.
+tran 0.5n 1.65u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn)
 .endc
 .end

@@ -15,11 +15,11 @@ namespace eval model_params {
     }
     variable decks {resonator_caps ota_transfer readout_ringdown comparator_split bias_levels}
     # ring-down windows of the readout deck after its kick at 0.21 us: from the first kicked
-    # readout near 0.34 V, and from 1.35 us near 0.05 V, 17 slots each
+    # readout near 0.34 V, and from 1.0 us near 0.09 V, 17 slots each
     variable large_window {0.37e-6 0.97e-6}
-    variable small_window {1.35e-6 1.95e-6}
+    variable small_window {1.0e-6 1.6e-6}
     variable ringdown_code 16
-    variable readout {}
+    variable readout_figures {}
     # the cubic is fitted up to the peak output of the two-tone test, 0.3 V differential
     variable cubic_range 0.3
 }
@@ -262,15 +262,19 @@ proc model_params::window_q {radius eighths} {
 }
 
 # Every key of the model from the block decks, as a dict of value lists. The block
-# ring-down's own figures are left in model_params::readout.
+# ring-down's own figures are left in model_params::readout_figures.
 # With comparator 0 the comparator deck is left out, and so are comp_ratio and comp_offset,
-# for a bench that holds the search in reset.
-proc model_params::measure {folder header netlist root {comparator 1}} {
+# for a bench that holds the search in reset. With readout 0 the block ring-down is left out,
+# which costs as much as the other decks together, and the model reads out with no leak or
+# loss beyond the OTA's gain and with the cubic of the OTA's DC transfer. At tt that ring-down
+# reads a leak and a loss near 0.1%, so a bench of mismatch samples at tt can do without it.
+proc model_params::measure {folder header netlist root {comparator 1} {readout 0}} {
     variable decks
     variable cubic_range
     file mkdir $folder
     foreach name $decks {
         if {$name eq "comparator_split" && !$comparator} { continue }
+        if {$name eq "readout_ringdown" && !$readout} { continue }
         set figures($name) [run_deck $folder $header $netlist $root $name]
     }
 
@@ -293,20 +297,25 @@ proc model_params::measure {folder header netlist root {comparator 1}} {
     variable large_window
     variable small_window
     variable ringdown_code
-    variable readout
-    set wave [samples::read_wrdata [file join $folder readout_ringdown wave.txt] \
-        {time v(phie) v(outp) v(outn)}]
-    lassign [mean_readout [lindex $c1 $ringdown_code] $gains $c2 $c_sum [dict get $fit ota_gain]] \
-        ratio closed_loop
-    set large [ringdown_window $wave {*}$large_window]
-    set small [ringdown_window $wave {*}$small_window]
-    set readout [readout_fit $large $small $ratio $closed_loop]
-    foreach {name window} [list large $large small $small] {
-        dict set readout q_$name [window_q [dict get $window r_centre] 3]
-        dict set readout q_fs8_$name [window_q [dict get $window r_lower] 1]
-        dict set readout amplitude_$name [dict get $window amplitude]
+    variable readout_figures
+    if {$readout} {
+        set wave [samples::read_wrdata [file join $folder readout_ringdown wave.txt] \
+            {time v(phie) v(outp) v(outn)}]
+        lassign [mean_readout [lindex $c1 $ringdown_code] $gains $c2 $c_sum [dict get $fit ota_gain]] \
+            ratio closed_loop
+        set large [ringdown_window $wave {*}$large_window]
+        set small [ringdown_window $wave {*}$small_window]
+        set readout_figures [readout_fit $large $small $ratio $closed_loop]
+        foreach {name window} [list large $large small $small] {
+            dict set readout_figures q_$name [window_q [dict get $window r_centre] 3]
+            dict set readout_figures q_fs8_$name [window_q [dict get $window r_lower] 1]
+            dict set readout_figures amplitude_$name [dict get $window amplitude]
+        }
+    } else {
+        set readout_figures [dict create settle_leak 0.0 readout_loss 0.0 \
+            ota_cubic [dict get $fit ota_cubic]]
     }
-    dict set readout ota_cubic_dc [dict get $fit ota_cubic]
+    dict set readout_figures ota_cubic_dc [dict get $fit ota_cubic]
 
     set trip {}
     if {$comparator} {
@@ -329,10 +338,10 @@ proc model_params::measure {folder header netlist root {comparator 1}} {
         t_sample {0 0 0} \
         c_sum $c_sum \
         ota_gain [dict get $fit ota_gain] \
-        settle_leak [dict get $readout settle_leak] \
-        readout_loss [dict get $readout readout_loss] \
+        settle_leak [dict get $readout_figures settle_leak] \
+        readout_loss [dict get $readout_figures readout_loss] \
         ota_offset [number $ota ota_offset] \
-        ota_cubic [dict get $readout ota_cubic] \
+        ota_cubic [dict get $readout_figures ota_cubic] \
         kick [number $bias kick_v] \
         {*}$trip]
 }
