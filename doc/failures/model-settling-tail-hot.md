@@ -1,7 +1,20 @@
 # Model settling leak: the OTA's slow tail at 125 C
 
 ## Cause
-benches/model/ota_settle.sp puts a readout step of 0.26 V on the OTA's summing nodes and reads the share of the step still to come at the end of the slot against the output three slots later. At tt and ss_cold that share is about -2e-4. At 125 C the gain-boosted OTA settles most of the step within 15 ns and then creeps on with a tail of about 8% of the step and a time constant of tens of nanoseconds (a rerun of the CI deck at ss_hot: -0.250 V at 50 ns, -0.263 V at 67 ns, -0.272 V at 172 ns). The deck reads 5.3% at ss_hot and 3.2% at ff_hot. The model takes that as a one-slot leak of the previous output sample, which costs Q far more than the transistors lose. In the clean-clone CI run of commit 1861aa4 the model's Q at code 16 was 17.88 at ss_hot against 26.65 on transistors, its search ran to codes 0 and 5 at ss_hot and ff_hot, and its centre gain read -5.50 and -3.35 dB there.
+The first benches/model/ota_settle.sp put a readout step of 0.26 V on the OTA's summing nodes and read the share of the step still to come at the end of the slot against the output three slots later. At tt and ss_cold that share was about -2e-4. At 125 C the gain-boosted OTA settles most of the step within 15 ns and then creeps on with a tail of about 8% of the step and a time constant of tens of nanoseconds (a rerun of the CI deck at ss_hot: -0.250 V at 50 ns, -0.263 V at 67 ns, -0.272 V at 172 ns). The deck read 5.3% at ss_hot and 3.2% at ff_hot. The model took that as a one-slot leak of the previous output sample, which cost Q far more than the transistors lose. In the clean-clone CI run of commit 1861aa4 the model's Q at code 16 was 17.88 at ss_hot against 26.65 on transistors, its search ran to codes 0 and 5 at ss_hot and ff_hot, and its centre gain read -5.50 and -3.35 dB there.
+
+A signal of 10.7 MHz changes sign from one readout to the next, so a tail that spans several slots mostly cancels, while the one-slot leak assumes it all lands on the next sample. A single step says little about what the ring-down loses.
 
 ## Fix
-Not mended yet. A signal of 10.7 MHz changes sign from one readout to the next, so a tail that spans several slots mostly cancels, while the one-slot leak assumes it all lands on the next sample. The settling needs a second term in the model, a slow part with its own time constant, both measured by the same step deck. Until then gain_model and q_model_agreement are open at the two hot corners, and the figures at tt and ss_cold stand.
+The step deck is gone. benches/model/readout_ringdown.sp kicks the resonator with its OTA, bias block, phase decoder and track-and-hold (input at rest, next section as the load, no comparator) once at code 16 and lets it ring. Both modes of the ring-down are read in two windows of 17 slots, from the first kicked readout (near 0.34 V, the search's V1) and from 1.0 us (near 0.08 V). A one-slot leak moves the two modes apart and a loss per pass lowers both, so each window gives both terms (model_params::readout_terms). The model takes the leak and the loss at the small amplitude, and reads the rise in loss towards the large amplitude as a cubic on the readout value. With both modes ringing at once that cubic can read up to 1.5 times too large, which errs towards more distortion. Nothing is fitted to the ringdown bench's record, which q_model_agreement compares against.
+
+The model bench at each corner (`signoff sim signoff/curlew_if.toml model`, OTA and bias block extracted, the other blocks schematic) read:
+
+| Corner | leak | loss per pass | cubic (1/V^2) | q model | q transistors | q_fs8 model | q_fs8 transistors | gain_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.089% | 0.067% | +0.0072 | 27.591 | 27.596 | 9.266 | 9.300 | -0.137 |
+| ss_cold | 0.091% | 0.050% | +0.0077 | 27.669 | 27.659 | 9.293 | 9.295 | -0.125 |
+| ss_hot | SS_HOT_LEAK | SS_HOT_LOSS | SS_HOT_CUBIC | SS_HOT_QM | SS_HOT_QT | SS_HOT_Q8M | SS_HOT_Q8T | SS_HOT_GAIN |
+| ff_hot | FF_HOT_LEAK | FF_HOT_LOSS | FF_HOT_CUBIC | FF_HOT_QM | FF_HOT_QT | FF_HOT_Q8M | FF_HOT_Q8T | FF_HOT_GAIN |
+
+At 125 C the loss rises with amplitude (at ss_hot 0.35% near 0.08 V and 0.63% from 0.34 V), so the model's cubic there is about thirty times that of the OTA's DC transfer, and its im3 reads IM3_HOT. The figures are for today's OTA. The deck measures whatever the OTA does, so they must be read again once the boosters settle faster.
