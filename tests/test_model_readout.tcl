@@ -194,4 +194,42 @@ check::run mean_readout_known_answer {
     check::near unequal_ratio $ratio [expr {$product ** (1.0 / 6.0)}] 1e-12
 }
 
+# figures of the capacitor deck, as the trim and model benches read them
+proc capacitor_figures {} {
+    set figures [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set figures c1_code_$code [expr {(230.9 + 6.32 * $code) * 1e-15}]
+    }
+    dict set figures c1_path2_code_16 [expr {1.01 * 332.02e-15}]
+    dict set figures c1_path3_code_16 [expr {0.98 * 332.02e-15}]
+    foreach bank {1_0 1_1 2_0 2_1 3_0 3_1} value {1811 1812 1813 1814 1815 1816} {
+        dict set figures c2_$bank [expr {$value * 1e-15}]
+    }
+    return $figures
+}
+
+check::run capacitors_known_answer {
+    lassign [model_params::capacitors [capacitor_figures]] c1 gains c2
+    check::near c1_code_16 [lindex $c1 16] 332.02e-15 1e-21
+    check::near c1_code_31 [lindex $c1 31] [expr {(230.9 + 6.32 * 31) * 1e-15}] 1e-21
+    check::near gain_path2 [lindex $gains 1] 1.01 1e-12
+    check::near gain_path3 [lindex $gains 2] 0.98 1e-12
+    check::near c2_path3_bank1 [lindex $c2 5] 1816e-15 1e-21
+    check::near c2_path1_bank1 [lindex $c2 1] 1812e-15 1e-21
+}
+
+check::run capacitors_refuse_missing_or_garbled_figures {
+    if {![catch {model_params::capacitors [dict remove [capacitor_figures] c2_3_1]}]} {
+        error "accepted figures without c2_3_1"
+    }
+    if {![catch {model_params::capacitors [dict replace [capacitor_figures] c1_code_7 x]}]} {
+        error "accepted a C1 of 'x'"
+    }
+}
+
+check::run trim_bench_without_signoff_fails {
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    check::must_fail [file join $root scripts trim.tcl]
+}
+
 check::finish

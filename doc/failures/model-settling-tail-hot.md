@@ -14,7 +14,7 @@ The model bench at each corner (`signoff sim signoff/curlew_if.toml model`, OTA 
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.089% | 0.067% | +0.0072 | 27.591 | 27.596 | 9.266 | 9.300 | -0.137 |
 | ss_cold | 0.091% | 0.050% | +0.0077 | 27.669 | 27.659 | 9.293 | 9.295 | -0.125 |
-| ss_hot | SS_HOT_LEAK | SS_HOT_LOSS | SS_HOT_CUBIC | SS_HOT_QM | SS_HOT_QT | SS_HOT_Q8M | SS_HOT_Q8T | SS_HOT_GAIN |
-| ff_hot | FF_HOT_LEAK | FF_HOT_LOSS | FF_HOT_CUBIC | FF_HOT_QM | FF_HOT_QT | FF_HOT_Q8M | FF_HOT_Q8T | FF_HOT_GAIN |
+| ss_hot | 0.255% | 0.294% | -0.147 | 26.653 | 26.649 | 9.102 | 9.051 | -0.512 |
+| ff_hot | 0.171% | 0.093% | -0.043 | 27.171 | 27.155 | 9.197 | 9.149 | -0.272 |
 
-At 125 C the loss rises with amplitude (at ss_hot 0.35% near 0.08 V and 0.63% from 0.34 V), so the model's cubic there is about thirty times that of the OTA's DC transfer, and its im3 reads IM3_HOT. The figures are for today's OTA. The deck measures whatever the OTA does, so they must be read again once the boosters settle faster.
+At 125 C the loss rises with amplitude (at ss_hot 0.35% near 0.07 V and 0.64% from 0.34 V), so the model's cubic there is about thirty times that of the OTA's DC transfer, and its im3 reads 1.27% at ss_hot and 0.42% at ff_hot, against 0.08% at tt and ss_cold. im3 is a stretch row, so the miss at ss_hot is printed and gates nothing. The figures are for today's OTA. The deck measures whatever the OTA does, so they must be read again once the boosters settle faster.
