@@ -18,3 +18,6 @@ The model bench at each corner (`signoff sim signoff/curlew_if.toml model`, OTA 
 | ff_hot | 0.171% | 0.093% | -0.043 | 27.171 | 27.155 | 9.197 | 9.149 | -0.272 |
 
 At 125 C the loss rises with amplitude (at ss_hot 0.35% near 0.07 V and 0.64% from 0.34 V), so the model's cubic there is about thirty times that of the OTA's DC transfer, and its im3 reads 1.27% at ss_hot and 0.42% at ff_hot, against 0.08% at tt and ss_cold. im3 is a stretch row, so the miss at ss_hot is printed and gates nothing. The figures are for today's OTA. The deck measures whatever the OTA does, so they must be read again once the boosters settle faster.
+
+## Cost
+The block ring-down adds about 3.5 CPU-minutes to the model bench at each corner. Timed with bash `time` on `signoff sim`, the model bench took 6.6 CPU-minutes at tt and 6.1 at ss_hot before (commit 7bfa443), and 10.6, 11.3, 9.6 and 9.2 at tt, ss_cold, ss_hot and ff_hot after. The image and calibration benches run their mismatch samples at tt, where the ring-down reads a leak and a loss near 0.1%, so they leave it out. The trim rows and the planted trim_unit_wrong_plate fault moved to the trim bench, which runs the capacitor deck alone in 0.3, 0.6, 0.2 and 0.2 CPU-minutes, where the fault used to rerun the whole model bench at every corner.
