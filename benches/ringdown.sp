@@ -32,12 +32,12 @@ vbnx src_n burst_n sin(0 {aburst/2} {fburst} {tburst+5/fburst})
 rinp src_p inp 200
 rinn src_n inn 200
 
-* starting levels
-* Every clock is low at time zero, so the OTA has no feedback and its CMFB node holds
-* charge only. Left free, the operating point puts both outputs at the supply and needs
-* source stepping at ff_hot. We start the outputs at their common mode and the summing
-* nodes at vsum instead, and the loop takes over from the first slot.
-.ic v(outp)=0.47 v(outn)=0.47 v(xdut.sump)=0.45 v(xdut.sumn)=0.45
+* bias starting guess
+* With the bias block extracted, Newton from zero finds no operating point at some corners
+* and ngspice falls back to source stepping or a transient operating point. Guesses at the
+* bias levels let dynamic gmin stepping converge at every corner.
+.nodeset v(xdut.vtail)=0.55 v(xdut.vcascp)=0.3 v(xdut.vcascn)=0.57 v(xdut.vload)=0.42
+.nodeset v(xdut.vocm)=0.47 v(xdut.vsum)=0.45 v(xdut.vkp)=0.65 v(xdut.vkn)=0.27
 
 xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
 + lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec curlew_if

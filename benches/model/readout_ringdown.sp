@@ -61,6 +61,10 @@ xresonator vdd 0 outp outn sump sumn vsum vkp vkn
 xnext vdd 0 outp outn track1 track2 track3 sample1 sample2 sample3
 + mute_short1 mute_short2 mute_short3 early next_section
 
+* bias starting guess, as in the ring-down deck
+.nodeset v(vtail)=0.55 v(vcascp)=0.3 v(vcascn)=0.57 v(vload)=0.42
+.nodeset v(vocm)=0.47 v(vsum)=0.45 v(vkp)=0.65 v(vkn)=0.27
+
 * wire loads between the blocks, as in the section
 xwire_outp outp 0 cparasitic c=15f
 xwire_outn outn 0 cparasitic c=15f
