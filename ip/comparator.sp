@@ -7,7 +7,7 @@
 * latch and the evaluation flop, so the nodes are reset and the plates parked from the
 * start. Every phie recharges ready, and the leak takes it low only when phie stops.
 xclkp ready_a phien vdd vdd sg13_lv_pmos w=1u l=0.13u
-* about 1.5 uA, 60 mV of droop in a phie low time
+* weak leak, about 50 mV of droop in a phie low time at ss_cold and ff_hot
 xclkn ready_a vdd vss vss sg13_lv_nmos w=0.15u l=10u
 xclkc ready_a vss cap_cmim w=10u l=10u
 xclear clear ready_a vdd vss sg13g2_inv_1

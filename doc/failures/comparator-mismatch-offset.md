@@ -16,7 +16,10 @@ Attempts 1 to 4 were judged from the same 10 mV gate steps in a development copy
 | 2. Double-tail latch, the integrating drains holding the outputs high | 0.5051 | 0.030 from the latch nMOS alone (estimate) | 1.61 ns |
 | 3. Static preamplifier with a 64 x 2 um pMOS pair on the held nodes, gain near 9 | no trip | | |
 | 4. Integrating preamplifier fired by delay cells ahead of the StrongARM | 0.5065 | above 0.02 (estimate) | 1.44 to 1.82 ns |
-| 5. Static preamplifier with a 128 um^2 pair, tripled divider, parked plates, clock detect (built) | 0.5081 | 0.0026 (measured, 30 samples) | 1.69 ns |
+| 5. Static preamplifier with a 128 um^2 pair, tripled divider, parked plates, clock detect (built) | 0.5081 | 0.0026 (measured, 30 samples) | 2.04 to 2.15 ns |
+| 6. The same with the cross-coupled nMOS at 8 x 0.35 um | 0.5081 | 0.0032 (measured, 30 samples) | 2.77 ns at ss_hot against 3.18 ns |
+
+Attempts 5 and 6 were each run once on the row's 30 samples at tt (`--samples 30`, four bisection steps of 0.0021), and neither had a sample outside the band. Attempt 6 shortened the decision at ss_hot by 0.4 ns but widened the spread, so attempt 5 was kept.
 
 In the double-tail latch the latch nMOS still decided almost as early as the input, so 10 mV on it moved the trip ratio by 0.056 against 0.063 for the input pair. The integrating preamplifier had too little gain when the StrongARM fired, so 10 mV on any StrongARM device still moved the trip ratio by more than 0.05.
 
@@ -43,13 +46,15 @@ Met at tt on 30 samples. Attempt 5 is the circuit in ip/comparator.sp.
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | comparator_trip, four steps | 0.5081 | 0.5081 | 0.5081 | 0.5081 |
-| comparator bench, eight steps, trip ratio | 0.5070 | 0.5070 | see below | 0.5070 |
-| comparator bench, 16-slot droop | 0.096 mV | 0.164 mV | see below | 0.161 mV |
-| decision after the phie fall, about 0.0003 from the trip | 1.69 ns (0.006 away) | 2.43 to 2.57 ns, 2.63 to 2.85 ns at 0.0001 | 2.92 to 3.08 ns | |
-| preamplifier and its bias, static | 34 uA | 27 uA | 27 uA | 43 uA |
+| comparator bench, eight steps, trip ratio | 0.5070 | 0.5070 | 0.5070 | 0.5070 |
+| comparator bench, 16-slot droop | 0.096 mV | 0.164 mV | 0.211 mV | 0.161 mV |
+| decision after the phie fall, 0.0003 to 0.0005 from the trip | 2.04 to 2.15 ns | 2.43 to 2.57 ns | 2.92 to 3.08 ns | 1.97 to 2.08 ns |
+| decision, about 0.0001 from the trip | | 2.63 to 2.85 ns | 3.08 to 3.18 ns | |
+| supply current between edges (V1 slot) | 76 uA | 64 uA | 63 uA | 93 uA |
+| preamplifier and its bias alone | 34 uA | 27 uA | 27 uA | 43 uA |
 
 The mismatch row (30 samples at tt, four bisection steps of 0.0021) read 0.4996 to 0.5102, mean 0.5061 and sigma 0.0026, with no sample outside the band. That sigma includes the bisection step. Only tt is sampled. The StrongARM's share grows as the preamplifier gain falls, by 8.74 / 6.36 = 1.37 at ss_hot, which was not sampled.
 
-The decision takes longest at ss_hot, about 3.1 ns against a phie low time near 3.5 ns, so ratios within about 0.0001 of the trip can still be undecided when the StrongARM resets. That band is far inside the offset spread.
+The decision takes longest at ss_hot, about 3.2 ns against a phie low time near 3.5 ns, so a ratio much closer to the trip than 0.0001 can still be undecided when the StrongARM resets. That band is far inside the offset spread. The decision times, the supply current and the preamplifier gain come from development copies of the decks at one corner each, without mismatch.
 
-The section and bootstrapped switch benches were not rerun with the tripled divider, which loads the section outputs with about 2.7 pF a side in the V1 and V2 slots. The comparator's static current rises from about 9 uA to about 75 uA at tt (preamplifier 34 uA, reset divider about 40 uA).
+The section and bootstrapped switch benches were not rerun with the tripled divider, which loads the section outputs with about 2.7 pF a side in the V1 and V2 slots. The comparator's static current rises from about 9 uA to about 76 uA at tt, most of it in the preamplifier (34 uA) and the reset divider (about 40 uA).
