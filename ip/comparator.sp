@@ -46,7 +46,7 @@ xenb enb en1d park keep vdd vss sg13g2_or3_1
 * divider, p side
 * A on V1 in the V1 slot and on vocm in the V2 slot, B the other way round.
 * Ca in 14.1 x 14.1 um units against twice as many 14 x 14 um units for Cb gives D = 0.507
-* with the perimeter term. Three of each pair, so Cb / Ctot stays above 0.5 with the
+* with the perimeter term. Three times the first cut, so Cb / Ctot stays above 0.5 with the
 * preamplifier gate on the node.
 xsa1p vdd vss vip bap en1d boot_switch
 xsa2p vdd vss vocm bap ena boot_switch
@@ -99,7 +99,7 @@ xwxn xn vss cparasitic c=10f
 * reset level, vdd / 4
 * Low, so the preamplifier's pMOS pair keeps its tail in saturation at ss_cold and the nMOS
 * reset switches have more than 0.8 V of gate drive.
-* 7.5 kohm units, so the level recovers from the reset charge within a slot
+* 7.5 kohm units, a quarter of the first cut, so the reset charge is recovered sooner
 xrt1 vdd rt1 vss rppd w=0.5u l=14.5u
 xrt2 rt1 rt2 vss rppd w=0.5u l=14.5u
 xrt3 rt2 vrst vss rppd w=0.5u l=14.5u
@@ -108,8 +108,8 @@ xrb vrst vss vss rppd w=0.5u l=14.5u
 xcrst vrst vss cap_cmim w=50u l=50u
 
 * node reset
-* The nodes are held at vrst whenever phie is high outside the hold, and released at the phie
-* fall of the V1 slot. Holding them through the StrongARM reset stops its tail from pumping
+* The nodes are held at vrst outside the hold whenever the StrongARM is not evaluating, and
+* released at the phie fall of the V1 slot. Holding them through the StrongARM reset stops its tail from pumping
 * them about 0.5 V below ground, which would empty the vrst reservoir before the next trial.
 * They open ahead of the bootstrapped plate switches, so the plate switch charge does not
 * reach the held nodes.
@@ -138,8 +138,8 @@ xpbr pbias vss vss rppd w=0.5u l=60u
 xptail ptail pbias vdd vdd sg13_lv_pmos w=4u l=1u
 
 * preamplifier, static, resistive loads
-* 128 um^2 each, 2.2 mV um / sqrt(128 um^2) = 0.19 mV for each device; W/L 128 keeps the
-* pair in weak inversion at 8 uA a side
+* 128 um^2 each, 2.2 mV um / sqrt(128 um^2) = 0.19 mV for each device, and W/L 128 keeps
+* the pair in weak inversion at 8 uA a side
 xpa pa xp ptail vdd sg13_lv_pmos w=128u l=1u ng=32
 xpb pb xn ptail vdd sg13_lv_pmos w=128u l=1u ng=32
 * about 40 kohm, 1 um wide for matching
