@@ -1,4 +1,5 @@
 * Curlew-IF OTA common-mode loop gain, CMFB held in the amplifying phase, heavy and light load
+.include benches/common/readout.sp
 
 * supply and bias current
 vsup vdd 0 {vdd}
@@ -8,32 +9,21 @@ ibiasl vdd ibiasl dc 10u
 ribiasl vdd ibiasl 100meg
 
 * Two copies run side by side, as in the differential loop bench: the heavy
-* copy with the load of phie high, the light copy with only the output wiring
-* of the last 3 ns of a slot.
+* copy with phie high, the light copy with phie low.
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* reset code
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
 
 * heavy load
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
-xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
-
-* CMFB held in the amplifying phase, driven through standard-cell inverters
-vhigh high 0 {vdd}
-vlow low 0 0
-xinva cma low vdd 0 sg13g2_inv_1
-xinvb cmb high vdd 0 sg13g2_inv_1
-
-* readout configuration, as in the differential loop bench
-xc1p sump outp cap_cmim w=14.8u l=14.8u
-xc2p sump outp cap_cmim w=34.68u l=34.68u
-xc1n sumn outn cap_cmim w=14.8u l=14.8u
-xc2n sumn outn cap_cmim w=34.68u l=34.68u
-xwsump sump 0 cparasitic c=200f
-xwsumn sumn 0 cparasitic c=200f
-xcapp outp vsum cap_cmim w=34.68u l=34.68u
-xcapn outn vsum cap_cmim w=34.68u l=34.68u
-xnextp outp vsum cap_cmim w=14.8u l=14.8u
-xnextn outn vsum cap_cmim w=14.8u l=14.8u
-xwoutp outp 0 cparasitic c=100f
-xwoutn outn 0 cparasitic c=100f
+xloop vdd 0 sump sumn sump sumn outp outn vsum vocm vtail vcascp vcascn vload high high
++ t0 t1 t2 t3 t4 readout
 
 * DC operating point, set through inductors that are open over the AC sweep
 edmp servop vsum outp outn 5
@@ -43,7 +33,7 @@ lservon servon sumn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 20
-lservocm servocm xota.cmfb 1e8
+lservocm servocm xloop.xota.cmfb 1e8
 
 * loop break at the CMFB node
 * First run: the node is forced through a large capacitor, which gives the
@@ -53,23 +43,14 @@ lservocm servocm xota.cmfb 1e8
 * with the gate loading in place. The load gate-drain coupling that this
 * leaves out is a few percent of the node capacitance.
 vforce force 0 dc 0 ac 1
-cforce force xota.cmfb 1
+cforce force xloop.xota.cmfb 1
 ioutp 0 outp dc 0 ac 0
 ioutn 0 outn dc 0 ac 0
 
-* light load, same loop without the capture bank and the next section's C1
+* light load
 xbiasl vdd 0 ibiasl vsuml vocml vkpl vknl vtaill vcascpl vcascnl vloadl bias
-xotal vdd 0 sumpl sumnl outpl outnl vocml cmal cmbl vtaill vcascpl vcascnl vloadl ota
-xinval cmal low vdd 0 sg13g2_inv_1
-xinvbl cmbl high vdd 0 sg13g2_inv_1
-xc1pl sumpl outpl cap_cmim w=14.8u l=14.8u
-xc2pl sumpl outpl cap_cmim w=34.68u l=34.68u
-xc1nl sumnl outnl cap_cmim w=14.8u l=14.8u
-xc2nl sumnl outnl cap_cmim w=34.68u l=34.68u
-xwsumpl sumpl 0 cparasitic c=200f
-xwsumnl sumnl 0 cparasitic c=200f
-xwoutpl outpl 0 cparasitic c=100f
-xwoutnl outnl 0 cparasitic c=100f
+xloopl vdd 0 sumpl sumnl sumpl sumnl outpl outnl vsuml vocml vtaill vcascpl vcascnl vloadl high low
++ t0 t1 t2 t3 t4 readout
 edmpl servopl vsuml outpl outnl 5
 edmnl servonl vsuml outnl outpl 5
 lservopl servopl sumpl 1e8
@@ -77,26 +58,26 @@ lservonl servonl sumnl 1e8
 raveragepl outpl averagel 1e9
 raveragenl outnl averagel 1e9
 ecml servocml vloadl averagel vocml 20
-lservocml servocml xotal.cmfb 1e8
+lservocml servocml xloopl.xota.cmfb 1e8
 vforcel forcel 0 dc 0 ac 1
-cforcel forcel xotal.cmfb 1
+cforcel forcel xloopl.xota.cmfb 1
 ioutpl 0 outpl dc 0 ac 0
 ioutnl 0 outnl dc 0 ac 0
 
-.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
-.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
-.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
-.nodeset v(xota.fnp)=0.15 v(xota.fnn)=0.15 v(xota.fnr)=0.15 v(xota.bnt)=0.65 v(xota.bnm)=0.55 v(xota.vrefn)=0.16
-.nodeset v(xota.fdp)=0.8 v(xota.fdn)=0.8 v(xota.fdr)=0.8 v(xota.bpt)=0.4 v(xota.bpm)=0.4 v(xota.vrefp)=0.8
-.nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xotal.cmfb)=0.33
-.nodeset v(xotal.np)=0.16 v(xotal.nn)=0.16 v(xotal.gcnp)=0.5 v(xotal.gcnn)=0.5
-.nodeset v(xotal.dp)=0.8 v(xotal.dn)=0.8 v(xotal.gcpp)=0.4 v(xotal.gcpn)=0.4
-.nodeset v(xotal.fnp)=0.15 v(xotal.fnn)=0.15 v(xotal.fnr)=0.15 v(xotal.bnt)=0.65 v(xotal.bnm)=0.55 v(xotal.vrefn)=0.16
-.nodeset v(xotal.fdp)=0.8 v(xotal.fdn)=0.8 v(xotal.fdr)=0.8 v(xotal.bpt)=0.4 v(xotal.bpm)=0.4 v(xotal.vrefp)=0.8
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
+.nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
+.nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
+.nodeset v(xloop.xota.fnp)=0.15 v(xloop.xota.fnn)=0.15 v(xloop.xota.fnr)=0.15 v(xloop.xota.bnt)=0.65 v(xloop.xota.bnm)=0.55 v(xloop.xota.vrefn)=0.16
+.nodeset v(xloop.xota.fdp)=0.8 v(xloop.xota.fdn)=0.8 v(xloop.xota.fdr)=0.8 v(xloop.xota.bpt)=0.4 v(xloop.xota.bpm)=0.4 v(xloop.xota.vrefp)=0.8
+.nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xloopl.xota.cmfb)=0.33
+.nodeset v(xloopl.xota.np)=0.16 v(xloopl.xota.nn)=0.16 v(xloopl.xota.gcnp)=0.5 v(xloopl.xota.gcnn)=0.5
+.nodeset v(xloopl.xota.dp)=0.8 v(xloopl.xota.dn)=0.8 v(xloopl.xota.gcpp)=0.4 v(xloopl.xota.gcpn)=0.4
+.nodeset v(xloopl.xota.fnp)=0.15 v(xloopl.xota.fnn)=0.15 v(xloopl.xota.fnr)=0.15 v(xloopl.xota.bnt)=0.65 v(xloopl.xota.bnm)=0.55 v(xloopl.xota.vrefn)=0.16
+.nodeset v(xloopl.xota.fdp)=0.8 v(xloopl.xota.fdn)=0.8 v(xloopl.xota.fdr)=0.8 v(xloopl.xota.bpt)=0.4 v(xloopl.xota.bpm)=0.4 v(xloopl.xota.vrefp)=0.8
 
 .control
 set num_threads=1
-save outp outn xota.cmfb outpl outnl xotal.cmfb
+save outp outn xloop.xota.cmfb outpl outnl xloopl.xota.cmfb
 ac dec 20 1e4 1e10
 
 alter @vforce[acmag] = 0
@@ -110,14 +91,14 @@ alter @ioutnl[acmag] = 1u
 ac dec 20 1e4 1e10
 
 * forward gain times return divider, sign turned so that negative feedback is positive
-let forward = ((ac1.v(outp) + ac1.v(outn)) / 2) / ac1.v(xota.cmfb)
-let divider = ac2.v(xota.cmfb) / ((ac2.v(outp) + ac2.v(outn)) / 2)
+let forward = ((ac1.v(outp) + ac1.v(outn)) / 2) / ac1.v(xloop.xota.cmfb)
+let divider = ac2.v(xloop.xota.cmfb) / ((ac2.v(outp) + ac2.v(outn)) / 2)
 let loop = -forward * divider
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 
-let forwardl = ((ac1.v(outpl) + ac1.v(outnl)) / 2) / ac1.v(xotal.cmfb)
-let dividerl = ac2.v(xotal.cmfb) / ((ac2.v(outpl) + ac2.v(outnl)) / 2)
+let forwardl = ((ac1.v(outpl) + ac1.v(outnl)) / 2) / ac1.v(xloopl.xota.cmfb)
+let dividerl = ac2.v(xloopl.xota.cmfb) / ((ac2.v(outpl) + ac2.v(outnl)) / 2)
 let loopl = -forwardl * dividerl
 let loopl_db = db(loopl)
 let loopl_deg = 180 / pi * cph(loopl)

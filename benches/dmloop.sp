@@ -1,4 +1,5 @@
 * Curlew-IF OTA differential loop gain in the readout configuration, heavy and light load
+.include benches/common/readout.sp
 
 * supply and bias current
 vsup vdd 0 {vdd}
@@ -7,38 +8,24 @@ ribias vdd ibias 100meg
 ibiasl vdd ibiasl dc 10u
 ribiasl vdd ibiasl 100meg
 
-* Two copies of the readout loop run side by side. The heavy copy carries the
-* load of phie high (capture bank, next section's C1, output wiring). The
-* light copy carries the load of the last 3 ns of a slot, when the capture,
-* store and next-section switches are open and only the wiring is left on the
-* outputs besides the OTA's own CMFB capacitors.
+* Two copies of the readout loop run side by side. The heavy copy has phie high,
+* so the capture bank and the next section's C1 hang on its outputs. The light copy
+* has phie low, as in the last 3 ns of a slot, when only the wiring and the OTA's
+* own CMFB capacitors are left.
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* reset code
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
 
 * heavy load
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
-xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
-
-* CMFB held in the amplifying phase, driven through standard-cell inverters
-vhigh high 0 {vdd}
-vlow low 0 0
-xinva cma low vdd 0 sg13g2_inv_1
-xinvb cmb high vdd 0 sg13g2_inv_1
-
-* feedback capacitors C1 + C2 from each output to its summing node
-xc1p fbp outp cap_cmim w=14.8u l=14.8u
-xc2p fbp outp cap_cmim w=34.68u l=34.68u
-xc1n fbn outn cap_cmim w=14.8u l=14.8u
-xc2n fbn outn cap_cmim w=34.68u l=34.68u
-* summing nodes: switch junctions, trim array and idle bank plates
-xwsump fbp 0 cparasitic c=200f
-xwsumn fbn 0 cparasitic c=200f
-
-* output load: capture bank, next section's C1, output wiring and switches
-xcapp outp vsum cap_cmim w=34.68u l=34.68u
-xcapn outn vsum cap_cmim w=34.68u l=34.68u
-xnextp outp vsum cap_cmim w=14.8u l=14.8u
-xnextn outn vsum cap_cmim w=14.8u l=14.8u
-xwoutp outp 0 cparasitic c=100f
-xwoutn outn 0 cparasitic c=100f
+xloop vdd 0 sump sumn fbp fbn outp outn vsum vocm vtail vcascp vcascn vload high high
++ t0 t1 t2 t3 t4 readout
 
 * loop break at the summing nodes
 * A series voltage and a shunt current probe on each side, driven in
@@ -61,21 +48,12 @@ lservon servon fbn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 20
-lservocm servocm xota.cmfb 1e8
+lservocm servocm xloop.xota.cmfb 1e8
 
-* light load, same loop without the capture bank and the next section's C1
+* light load
 xbiasl vdd 0 ibiasl vsuml vocml vkpl vknl vtaill vcascpl vcascnl vloadl bias
-xotal vdd 0 sumpl sumnl outpl outnl vocml cmal cmbl vtaill vcascpl vcascnl vloadl ota
-xinval cmal low vdd 0 sg13g2_inv_1
-xinvbl cmbl high vdd 0 sg13g2_inv_1
-xc1pl fbpl outpl cap_cmim w=14.8u l=14.8u
-xc2pl fbpl outpl cap_cmim w=34.68u l=34.68u
-xc1nl fbnl outnl cap_cmim w=14.8u l=14.8u
-xc2nl fbnl outnl cap_cmim w=34.68u l=34.68u
-xwsumpl fbpl 0 cparasitic c=200f
-xwsumnl fbnl 0 cparasitic c=200f
-xwoutpl outpl 0 cparasitic c=100f
-xwoutnl outnl 0 cparasitic c=100f
+xloopl vdd 0 sumpl sumnl fbpl fbnl outpl outnl vsuml vocml vtaill vcascpl vcascnl vloadl high low
++ t0 t1 t2 t3 t4 readout
 vprobepl sumpl fbpl dc 0 ac 0.5
 vprobenl sumnl fbnl dc 0 ac -0.5
 iprobepl 0 sumpl dc 0 ac 0
@@ -87,18 +65,18 @@ lservonl servonl fbnl 1e8
 raveragepl outpl averagel 1e9
 raveragenl outnl averagel 1e9
 ecml servocml vloadl averagel vocml 20
-lservocml servocml xotal.cmfb 1e8
+lservocml servocml xloopl.xota.cmfb 1e8
 
-.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
-.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
-.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
-.nodeset v(xota.fnp)=0.15 v(xota.fnn)=0.15 v(xota.fnr)=0.15 v(xota.bnt)=0.65 v(xota.bnm)=0.55 v(xota.vrefn)=0.16
-.nodeset v(xota.fdp)=0.8 v(xota.fdn)=0.8 v(xota.fdr)=0.8 v(xota.bpt)=0.4 v(xota.bpm)=0.4 v(xota.vrefp)=0.8
-.nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xotal.cmfb)=0.33
-.nodeset v(xotal.np)=0.16 v(xotal.nn)=0.16 v(xotal.gcnp)=0.5 v(xotal.gcnn)=0.5
-.nodeset v(xotal.dp)=0.8 v(xotal.dn)=0.8 v(xotal.gcpp)=0.4 v(xotal.gcpn)=0.4
-.nodeset v(xotal.fnp)=0.15 v(xotal.fnn)=0.15 v(xotal.fnr)=0.15 v(xotal.bnt)=0.65 v(xotal.bnm)=0.55 v(xotal.vrefn)=0.16
-.nodeset v(xotal.fdp)=0.8 v(xotal.fdn)=0.8 v(xotal.fdr)=0.8 v(xotal.bpt)=0.4 v(xotal.bpm)=0.4 v(xotal.vrefp)=0.8
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
+.nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
+.nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
+.nodeset v(xloop.xota.fnp)=0.15 v(xloop.xota.fnn)=0.15 v(xloop.xota.fnr)=0.15 v(xloop.xota.bnt)=0.65 v(xloop.xota.bnm)=0.55 v(xloop.xota.vrefn)=0.16
+.nodeset v(xloop.xota.fdp)=0.8 v(xloop.xota.fdn)=0.8 v(xloop.xota.fdr)=0.8 v(xloop.xota.bpt)=0.4 v(xloop.xota.bpm)=0.4 v(xloop.xota.vrefp)=0.8
+.nodeset v(outpl)=0.48 v(outnl)=0.48 v(sumpl)=0.45 v(sumnl)=0.45 v(xloopl.xota.cmfb)=0.33
+.nodeset v(xloopl.xota.np)=0.16 v(xloopl.xota.nn)=0.16 v(xloopl.xota.gcnp)=0.5 v(xloopl.xota.gcnn)=0.5
+.nodeset v(xloopl.xota.dp)=0.8 v(xloopl.xota.dn)=0.8 v(xloopl.xota.gcpp)=0.4 v(xloopl.xota.gcpn)=0.4
+.nodeset v(xloopl.xota.fnp)=0.15 v(xloopl.xota.fnn)=0.15 v(xloopl.xota.fnr)=0.15 v(xloopl.xota.bnt)=0.65 v(xloopl.xota.bnm)=0.55 v(xloopl.xota.vrefn)=0.16
+.nodeset v(xloopl.xota.fdp)=0.8 v(xloopl.xota.fdn)=0.8 v(xloopl.xota.fdr)=0.8 v(xloopl.xota.bpt)=0.4 v(xloopl.xota.bpm)=0.4 v(xloopl.xota.vrefp)=0.8
 
 .control
 set num_threads=1

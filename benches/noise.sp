@@ -1,4 +1,5 @@
 * Curlew-IF output noise estimate, OTA in the readout phase
+.include benches/common/readout.sp
 
 * ngspice has no periodic noise analysis, so the figure is an estimate. This
 * deck runs .noise on the OTA in its readout configuration and hands the
@@ -12,36 +13,18 @@ ibias vdd ibias dc 10u
 ribias vdd ibias 100meg
 
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
-xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
 
-* CMFB held in the amplifying phase, driven through standard-cell inverters
-vhigh high 0 {vdd}
-vlow low 0 0
-xinva cma low vdd 0 sg13g2_inv_1
-xinvb cmb high vdd 0 sg13g2_inv_1
-
-* readout configuration, C1 with its trim array at code 12 and C2
+* readout loop, C1 with its trim array at code 12
 * The search ends at codes 10 to 14, which move the feedback factor by under 0.5%.
+vhigh high 0 {vdd}
 .param code=12
 vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vt4 t4 0 {vdd*floor(code/16)}
-xc1p sump outp cap_cmim w=12.355u l=12.355u
-xtrimp outp sump t0 t1 t2 t3 t4 0 trim_array
-xc2p sump outp cap_cmim w=34.7u l=34.7u
-xc1n sumn outn cap_cmim w=12.355u l=12.355u
-xtrimn outn sumn t0 t1 t2 t3 t4 0 trim_array
-xc2n sumn outn cap_cmim w=34.7u l=34.7u
-xwsump sump 0 cparasitic c=200f
-xwsumn sumn 0 cparasitic c=200f
-xcapp outp vsum cap_cmim w=34.7u l=34.7u
-xcapn outn vsum cap_cmim w=34.7u l=34.7u
-xnextp outp vsum cap_cmim w=14.8u l=14.8u
-xnextn outn vsum cap_cmim w=14.8u l=14.8u
-xwoutp outp 0 cparasitic c=100f
-xwoutn outn 0 cparasitic c=100f
+xloop vdd 0 sump sumn sump sumn outp outn vsum vocm vtail vcascp vcascn vload high high
++ t0 t1 t2 t3 t4 readout
 
 * DC operating point
 * Set through inductors that are open over the sweep, as in the differential
@@ -53,7 +36,7 @@ lservon servon sumn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 20
-lservocm servocm xota.cmfb 1e8
+lservocm servocm xloop.xota.cmfb 1e8
 
 * corner values of the C1 parts and C2 and the temperature for the script
 vmeasure1 measure1 0 dc 0 ac 1
@@ -64,9 +47,9 @@ vmeasure2 measure2 0 dc 0 ac 1
 xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 btemperature temperature 0 v = temper
 
-.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
-.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
-.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
+.nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
+.nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
 
 .control
 set num_threads=1

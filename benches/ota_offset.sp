@@ -1,4 +1,5 @@
 * Curlew-IF OTA input-referred offset in the readout configuration
+.include benches/common/readout.sp
 
 * supply and bias current
 vsup vdd 0 {vdd}
@@ -6,27 +7,16 @@ ibias vdd ibias dc 10u
 ribias vdd ibias 100meg
 
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
-xota vdd 0 sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
 
-* CMFB held in the amplifying phase, driven through standard-cell inverters
+* readout loop at the reset code
 vhigh high 0 {vdd}
-vlow low 0 0
-xinva cma low vdd 0 sg13g2_inv_1
-xinvb cmb high vdd 0 sg13g2_inv_1
-
-* readout configuration, as in the differential loop bench
-xc1p sump outp cap_cmim w=14.8u l=14.8u
-xc2p sump outp cap_cmim w=34.7u l=34.7u
-xc1n sumn outn cap_cmim w=14.8u l=14.8u
-xc2n sumn outn cap_cmim w=34.7u l=34.7u
-xwsump sump 0 cparasitic c=200f
-xwsumn sumn 0 cparasitic c=200f
-xcapp outp vsum cap_cmim w=34.7u l=34.7u
-xcapn outn vsum cap_cmim w=34.7u l=34.7u
-xnextp outp vsum cap_cmim w=14.8u l=14.8u
-xnextn outn vsum cap_cmim w=14.8u l=14.8u
-xwoutp outp 0 cparasitic c=100f
-xwoutn outn 0 cparasitic c=100f
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+xloop vdd 0 sump sumn sump sumn outp outn vsum vocm vtail vcascp vcascn vload high high
++ t0 t1 t2 t3 t4 readout
 
 * DC loop
 * The capacitors carry no DC, so servos drive the summing nodes around vsum until the
@@ -37,11 +27,11 @@ edmn sumn vsum outn outp 25
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 20
-lservocm servocm xota.cmfb 1e8
+lservocm servocm xloop.xota.cmfb 1e8
 
-.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xota.cmfb)=0.33
-.nodeset v(xota.np)=0.16 v(xota.nn)=0.16 v(xota.gcnp)=0.5 v(xota.gcnn)=0.5
-.nodeset v(xota.dp)=0.8 v(xota.dn)=0.8 v(xota.gcpp)=0.4 v(xota.gcpn)=0.4
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
+.nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
+.nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
 
 .control
 set num_threads=1
