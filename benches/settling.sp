@@ -1,0 +1,112 @@
+* Curlew-IF OTA settling of readout steps through the readout switches
+.include benches/common/clocks.sp
+.include benches/common/readout.sp
+
+* supply and bias current
+vsup vdd 0 {vdd}
+ibias vdd ibias dc 10u
+ribias vdd ibias 100meg
+xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
+
+* readout phase, every slot
+vread read_src 0 pulse(0 {vdd} {tgap} {tedge} {tedge} {ts-2*tgap-2*tedge} {ts})
+rread read_src read {rclk}
+
+* reset code
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+
+xloop vdd 0 sump sumn fbp fbn outp outn vsum vocm vtail vcascp vcascn vload read phie
++ t0 t1 t2 t3 t4 readout hold=0
+
+* readout steps
+* A new readout that differs by dv from the held output jumps the summing node by about
+* beta dv when the switches close. A source in series with each summing node makes that
+* jump in the gap before a slot, while the switches are open. Each level is held for four
+* slots, so the fourth readout is the settled value of the first. The levels give the
+* output about 0 V, +28 mV, 0 V, +0.34 V, 0 V, -0.34 V and 0 V differential.
+.param small=0.0275 large=0.334 tlevel={4*ts} tjump={-tgap/2}
+vstepp sump fbp pwl(0 0
++ {tjump+1*tlevel} 0 {tjump+1*tlevel+tedge} {-small/2}
++ {tjump+2*tlevel} {-small/2} {tjump+2*tlevel+tedge} 0
++ {tjump+3*tlevel} 0 {tjump+3*tlevel+tedge} {-large/2}
++ {tjump+4*tlevel} {-large/2} {tjump+4*tlevel+tedge} 0
++ {tjump+5*tlevel} 0 {tjump+5*tlevel+tedge} {large/2}
++ {tjump+6*tlevel} {large/2} {tjump+6*tlevel+tedge} 0)
+vstepn sumn fbn pwl(0 0
++ {tjump+1*tlevel} 0 {tjump+1*tlevel+tedge} {small/2}
++ {tjump+2*tlevel} {small/2} {tjump+2*tlevel+tedge} 0
++ {tjump+3*tlevel} 0 {tjump+3*tlevel+tedge} {large/2}
++ {tjump+4*tlevel} {large/2} {tjump+4*tlevel+tedge} 0
++ {tjump+5*tlevel} 0 {tjump+5*tlevel+tedge} {-large/2}
++ {tjump+6*tlevel} {-large/2} {tjump+6*tlevel+tedge} 0)
+
+* DC operating point through resistors that hold the nodes for milliseconds
+edmp servop vsum outp outn 5
+edmn servon vsum outn outp 5
+rservop servop fbp 1e9
+rservon servon fbn 1e9
+raveragep outp average 1e9
+raveragen outn average 1e9
+ecm servocm vload average vocm 20
+rservocm servocm xloop.xota.cmfb 1e9
+
+.nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
+.nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
+.nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save outp outn phie read
+tran 0.05n 990n
+let out = v(outp) - v(outn)
+
+* Output samples at the fall of phie in slots 3, 4 and 7 of each level. Level k starts at slot 4k.
+meas tran t03 when v(phie)=0.6 fall=4
+meas tran t04 when v(phie)=0.6 fall=5
+meas tran t07 when v(phie)=0.6 fall=8
+meas tran t08 when v(phie)=0.6 fall=9
+meas tran t11 when v(phie)=0.6 fall=12
+meas tran t12 when v(phie)=0.6 fall=13
+meas tran t15 when v(phie)=0.6 fall=16
+meas tran t16 when v(phie)=0.6 fall=17
+meas tran t19 when v(phie)=0.6 fall=20
+meas tran t20 when v(phie)=0.6 fall=21
+meas tran t23 when v(phie)=0.6 fall=24
+meas tran t24 when v(phie)=0.6 fall=25
+meas tran t27 when v(phie)=0.6 fall=28
+meas tran v03 find out at=t03
+meas tran v04 find out at=t04
+meas tran v07 find out at=t07
+meas tran v08 find out at=t08
+meas tran v11 find out at=t11
+meas tran v12 find out at=t12
+meas tran v15 find out at=t15
+meas tran v16 find out at=t16
+meas tran v19 find out at=t19
+meas tran v20 find out at=t20
+meas tran v23 find out at=t23
+meas tran v24 find out at=t24
+meas tran v27 find out at=t27
+
+* share of each step still to come at the end of its first slot
+let step_small_mv = 1000 * (v07 - v03)
+let step_large_mv = 1000 * (v15 - v11)
+let error_small_up_pct = 100 * (v07 - v04) / (v07 - v03)
+let error_small_down_pct = 100 * (v11 - v08) / (v11 - v07)
+let error_large_up_pct = 100 * (v15 - v12) / (v15 - v11)
+let error_large_down_pct = 100 * (v19 - v16) / (v19 - v15)
+let error_negative_down_pct = 100 * (v23 - v20) / (v23 - v19)
+let error_negative_up_pct = 100 * (v27 - v24) / (v27 - v23)
+compose errors values $&error_small_up_pct $&error_small_down_pct $&error_large_up_pct $&error_large_down_pct $&error_negative_down_pct $&error_negative_up_pct
+let settle_error_pct = vecmax(abs(errors))
+print step_small_mv step_large_mv
+print error_small_up_pct error_small_down_pct error_large_up_pct error_large_down_pct error_negative_down_pct error_negative_up_pct
+print settle_error_pct
+.endc
+.end
