@@ -44,15 +44,19 @@ vstepn sumn fbn pwl(0 0
 + {tjump+5*tlevel} 0 {tjump+5*tlevel+tedge} {-large/2}
 + {tjump+6*tlevel} {-large/2} {tjump+6*tlevel+tedge} 0)
 
-* DC operating point through resistors that hold the nodes for milliseconds
+* DC operating point
+* The summing nodes and the CMFB node hold charge only, so the bench sets their DC through
+* inductors, which then carry that current through the transient and nothing more. A
+* 1 Gohm resistor in their place loses to the switch leakage at 125 C and leaves the
+* output common mode near 0.28 V.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
-rservop servop fbp 1e9
-rservon servon fbn 1e9
+lservop servop fbp 1e8
+lservon servon fbn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 20
-rservocm servocm xloop.xota.cmfb 1e9
+lservocm servocm xloop.xota.cmfb 1e8
 
 .nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
 .nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
