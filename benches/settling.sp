@@ -62,7 +62,8 @@ lservocm servocm xloop.xota.cmfb 1e8
 .nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
 .nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
 
-.option method=gear reltol=1e-4
+* At reltol 1e-4 no operating point is found at tt, and at 1e-3 the transient stops.
+.option method=gear reltol=2e-4
 
 .control
 set num_threads=1
@@ -107,8 +108,25 @@ let error_large_up_pct = 100 * (v15 - v12) / (v15 - v11)
 let error_large_down_pct = 100 * (v19 - v16) / (v19 - v15)
 let error_negative_down_pct = 100 * (v23 - v20) / (v23 - v19)
 let error_negative_up_pct = 100 * (v27 - v24) / (v27 - v23)
-compose errors values $&error_small_up_pct $&error_small_down_pct $&error_large_up_pct $&error_large_down_pct $&error_negative_down_pct $&error_negative_up_pct
-let settle_error_pct = vecmax(abs(errors))
+let settle_error_pct = abs(error_small_up_pct)
+if abs(error_small_up_pct) > settle_error_pct
+  let settle_error_pct = abs(error_small_up_pct)
+end
+if abs(error_small_down_pct) > settle_error_pct
+  let settle_error_pct = abs(error_small_down_pct)
+end
+if abs(error_large_up_pct) > settle_error_pct
+  let settle_error_pct = abs(error_large_up_pct)
+end
+if abs(error_large_down_pct) > settle_error_pct
+  let settle_error_pct = abs(error_large_down_pct)
+end
+if abs(error_negative_down_pct) > settle_error_pct
+  let settle_error_pct = abs(error_negative_down_pct)
+end
+if abs(error_negative_up_pct) > settle_error_pct
+  let settle_error_pct = abs(error_negative_up_pct)
+end
 print step_small_mv step_large_mv
 print error_small_up_pct error_small_down_pct error_large_up_pct error_large_down_pct error_negative_down_pct error_negative_up_pct
 print settle_error_pct

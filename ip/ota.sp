@@ -17,8 +17,10 @@ xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a 
 xcasn outn gcpn dn dn sg13_lv_pmos w=96u l=0.5u ng=24 $ as xcasp
 
 * nMOS cascodes, gates from the booster
-xcnp outp gcnp np vss sg13_lv_nmos w=96u l=1u ng=24 $ long for output resistance; at 48 um by 0.5 um the light-load margin was 3 degrees lower
-xcnn outn gcnn nn vss sg13_lv_nmos w=96u l=1u ng=24 $ as xcnp
+* The booster drives their gates, so their gate area sets its speed. At 96 um by 1 um a
+* 0.34 V readout step left np - nn a 12 ns tail and 0.51% of the step at ss_hot.
+xcnp outp gcnp np vss sg13_lv_nmos w=48u l=0.5u ng=12 $ a quarter of the gate area, same W/L
+xcnn outn gcnn nn vss sg13_lv_nmos w=48u l=0.5u ng=12 $ as xcnp
 
 * nMOS loads, gates on the CMFB node
 xldp np cmfb vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 48 um^2 and 1 um long, so their share of the offset stays small

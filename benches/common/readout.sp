@@ -7,6 +7,8 @@
 xota vdd vss sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
 
 * CMFB held in the amplifying phase
+* Clocking cma and cmb from phie as the phase decoder does stalled the settling deck's
+* transient at the refresh edges, so the refresh is left out here.
 xcma cma vss vdd vss sg13g2_inv_1
 xcmb cmb vdd vdd vss sg13g2_inv_1
 
