@@ -20,7 +20,7 @@ vt3 t3 0 0
 vt4 t4 0 {vdd}
 
 xloop vdd 0 sump sumn fbp fbn outp outn vsum vocm vtail vcascp vcascn vload read phie
-+ t0 t1 t2 t3 t4 readout hold=0
++ t0 t1 t2 t3 t4 readout
 
 * readout steps
 * A new readout that differs by dv from the held output jumps the summing node by about
@@ -67,9 +67,10 @@ lservocm servocm xloop.xota.cmfb 1e8
 
 .control
 set num_threads=1
-save outp outn phie read
+save outp outn phie read vocm
 tran 0.05n 990n
 let out = v(outp) - v(outn)
+let out_cm_error = (v(outp) + v(outn)) / 2 - v(vocm)
 
 * Output samples at the fall of phie in slots 3, 4 and 7 of each level. Level k starts at slot 4k.
 meas tran t03 when v(phie)=0.6 fall=4
@@ -86,6 +87,7 @@ meas tran t23 when v(phie)=0.6 fall=24
 meas tran t24 when v(phie)=0.6 fall=25
 meas tran t27 when v(phie)=0.6 fall=28
 meas tran v03 find out at=t03
+meas tran cm03 find out_cm_error at=t03
 meas tran v04 find out at=t04
 meas tran v07 find out at=t07
 meas tran v08 find out at=t08
@@ -129,6 +131,17 @@ if abs(error_negative_up_pct) > settle_error_pct
 end
 print step_small_mv step_large_mv
 print error_small_up_pct error_small_down_pct error_large_up_pct error_large_down_pct error_negative_down_pct error_negative_up_pct
-print settle_error_pct
+
+* The operating point can fall back to a wrong transient one (0.13 V low at tt in one case),
+* so the output common mode is checked before the settling figure is given. The CMFB is held
+* in its amplifying phase, so the readout switches' charge walks the common mode by about
+* 20 mV over the first slots, which the 50 mV bound allows.
+let out_cm_error_mv = 1000 * cm03
+print out_cm_error_mv
+if abs(out_cm_error_mv) < 50
+  print settle_error_pct
+else
+  echo "error: the output common mode is more than 50 mV off vocm, so the operating point is wrong"
+end
 .endc
 .end

@@ -62,12 +62,12 @@ set bands {
         {xldn_4 4 1 3 nn cmfb vss vss} {xldp_4 4 1 3 np cmfb vss vss}
     }
     ncascodes_lower nmos {
-        {xcnp_1 4 1 6 outp gcnp np vss} {xcnn_1 4 1 6 outn gcnn nn vss}
-        {xcnn_2 4 1 6 outn gcnn nn vss} {xcnp_2 4 1 6 outp gcnp np vss}
+        {xcnp_1 4 0.5 3 outp gcnp np vss} {xcnn_1 4 0.5 3 outn gcnn nn vss}
+        {xcnn_2 4 0.5 3 outn gcnn nn vss} {xcnp_2 4 0.5 3 outp gcnp np vss}
     }
     ncascodes_upper nmos {
-        {xcnp_3 4 1 6 outp gcnp np vss} {xcnn_3 4 1 6 outn gcnn nn vss}
-        {xcnn_4 4 1 6 outn gcnn nn vss} {xcnp_4 4 1 6 outp gcnp np vss}
+        {xcnp_3 4 0.5 3 outp gcnp np vss} {xcnn_3 4 0.5 3 outn gcnn nn vss}
+        {xcnn_4 4 0.5 3 outn gcnn nn vss} {xcnp_4 4 0.5 3 outp gcnp np vss}
     }
     nbooster_inputs nmos {
         {xbpip 4 0.5 2 fdp dp bpt vss} {xbpin 4 0.5 2 fdn dn bpt vss}
@@ -130,6 +130,7 @@ set bands {
 set capacitors {
     {xcop 11.5 outp vss} {xccp 12 cmfb outp} {xccn 12 cmfb outn} {xcon 11.5 outn vss}
     {xcsp 9 bsp tsp} {xcsn 9 bsn tsn}
+    {xcbnp 8.6 gcnp vss} {xcbnn 8.6 gcnn vss} {xcbpp 13 gcpp vdd} {xcbpn 13 gcpn vdd}
 }
 
 # trunks, left to right, with their widths
