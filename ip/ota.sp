@@ -83,7 +83,7 @@ xcbpn gcpn vdd cap_cmim w=13u l=13u $ as xcbpp
 * output compensation
 * Without the capture bank the loop crosses over near 170 MHz, where the
 * pMOS booster's doublet costs phase. A fixed 0.2 pF per side keeps the
-* light-load margin above 69 degrees.
+* light-load margin above 65 degrees with the readout switches in the loop.
 xcop outp vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 xcon outn vss cap_cmim w=11.5u l=11.5u $ as xcop
 

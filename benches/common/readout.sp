@@ -92,9 +92,10 @@ xplate_next_n next_in_n vss cparasitic c=2f
 
 * boost capacitor charge
 * An operating point cannot hold the charge of a boost capacitor, which would leave every
-* bootstrapped gate near vdd and the switches almost off at ss_cold. With hold=1 each boost
-* node is held at v(a) + 0.8 vdd, the level the cell is sized for, through 1 Gohm, which
-* is open above a few kHz. Transient decks set hold=0 and boost the gates themselves.
+* bootstrapped gate near vdd and the switches almost off at ss_cold. With hold=1 (the default)
+* each boost node is held at v(a) + 0.8 vdd, the level the cell is sized for, through 1 Gohm,
+* which is open above a few kHz and moves a boost node by well under 1 mV in a slot of a
+* transient. Without it (hold=0) the settling deck stopped at t = 0 at ff_hot.
 .param rhold={hold > 0 ? 1e9 : 1e15}
 bhold_read_out_p hold_read_out_p vss v = v(outp) + 0.8 * v(vdd, vss)
 bhold_read_out_n hold_read_out_n vss v = v(outn) + 0.8 * v(vdd, vss)
