@@ -75,10 +75,10 @@ xbpmr bpm bpm vss vss sg13_lv_nmos w=8u l=1u ng=2 $ mirror diode, twice xbpmp
 * booster compensation
 * Each booster loop crosses over at 180 to 420 MHz on the cascode gate alone, where the fold
 * node costs most of its margin. A capacitor on every booster output lowers the crossover.
-xcbnp gcnp vss cap_cmim w=8.6u l=8.6u $ about 0.11 pF
-xcbnn gcnn vss cap_cmim w=8.6u l=8.6u $ as xcbnp
-xcbpp gcpp vdd cap_cmim w=13u l=13u $ about 0.25 pF
-xcbpn gcpn vdd cap_cmim w=13u l=13u $ as xcbpp
+xcbnp gcnp vss cap_cmim w=11.5u l=11.5u $ about 0.2 pF
+xcbnn gcnn vss cap_cmim w=11.5u l=11.5u $ as xcbnp
+xcbpp gcpp vdd cap_cmim w=15u l=15u $ about 0.34 pF
+xcbpn gcpn vdd cap_cmim w=15u l=15u $ as xcbpp
 
 * output compensation
 * Without the capture bank the loop crosses over near 170 MHz, where the

@@ -130,7 +130,7 @@ set bands {
 set capacitors {
     {xcop 11.5 outp vss} {xccp 12 cmfb outp} {xccn 12 cmfb outn} {xcon 11.5 outn vss}
     {xcsp 9 bsp tsp} {xcsn 9 bsn tsn}
-    {xcbnp 8.6 gcnp vss} {xcbnn 8.6 gcnn vss} {xcbpp 13 gcpp vdd} {xcbpn 13 gcpn vdd}
+    {xcbnp 11.5 gcnp vss} {xcbnn 11.5 gcnn vss} {xcbpp 15 gcpp vdd} {xcbpn 15 gcpn vdd}
 }
 
 # trunks, left to right, with their widths
