@@ -17,8 +17,10 @@ xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a 
 xcasn outn gcpn dn dn sg13_lv_pmos w=96u l=0.5u ng=24 $ as xcasp
 
 * nMOS cascodes, gates from the booster
-xcnp outp gcnp np vss sg13_lv_nmos w=96u l=1u ng=24 $ long for output resistance; at 48 um by 0.5 um the light-load margin was 3 degrees lower
-xcnn outn gcnn nn vss sg13_lv_nmos w=96u l=1u ng=24 $ as xcnp
+* The booster drives their gates, so their gate area sets its speed. At 96 um by 1 um a
+* 0.34 V readout step left np - nn a 12 ns tail and 0.51% of the step at ss_hot.
+xcnp outp gcnp np vss sg13_lv_nmos w=48u l=0.5u ng=12 $ a quarter of the gate area, same W/L
+xcnn outn gcnn nn vss sg13_lv_nmos w=48u l=0.5u ng=12 $ as xcnp
 
 * nMOS loads, gates on the CMFB node
 xldp np cmfb vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 48 um^2 and 1 um long, so their share of the offset stays small
@@ -70,10 +72,18 @@ xbpmp gcpp bpm vss vss sg13_lv_nmos w=4u l=1u $ long for booster gain
 xbpmn gcpn bpm vss vss sg13_lv_nmos w=4u l=1u $ as xbpmp
 xbpmr bpm bpm vss vss sg13_lv_nmos w=8u l=1u ng=2 $ mirror diode, twice xbpmp
 
+* booster compensation
+* Each booster loop crosses over at 180 to 420 MHz on the cascode gate alone, where the fold
+* node costs most of its margin. A capacitor on every booster output lowers the crossover.
+xcbnp gcnp vss cap_cmim w=11.5u l=11.5u $ about 0.2 pF
+xcbnn gcnn vss cap_cmim w=11.5u l=11.5u $ as xcbnp
+xcbpp gcpp vdd cap_cmim w=15u l=15u $ about 0.34 pF
+xcbpn gcpn vdd cap_cmim w=15u l=15u $ as xcbpp
+
 * output compensation
 * Without the capture bank the loop crosses over near 170 MHz, where the
 * pMOS booster's doublet costs phase. A fixed 0.2 pF per side keeps the
-* light-load margin above 69 degrees.
+* light-load margin above 65 degrees with the readout switches in the loop.
 xcop outp vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 xcon outn vss cap_cmim w=11.5u l=11.5u $ as xcop
 
