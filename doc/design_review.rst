@@ -286,3 +286,131 @@ is a repair, with the run that covers it.
        recursion from a ringing start with the tone switched on at 0.3 us, at 10.699, 10.62
        and 10.80 MHz, over the bench's 1.05 us window (pass, within 0.02 dB). The old fit
        read 1.0 dB low at 10.62 MHz and 2.3 dB high at 10.80 MHz on the same cases.
+
+Findings on the drawn OTA and the model
+---------------------------------------
+
+The section with its drawn OTA, model, image run, logic and flow (commit e6a4718) was read
+again with its netlists, benches, model decks, pending list and the wave files of a
+clean-clone CI run, with short runs at ss_hot and tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with result
+   * - 25
+     - serious
+     - The comparator's trip ratio had a sigma of at least 0.0117 under mismatch, 17 of 30
+       samples outside 0.4961 to 0.5175. The StrongARM's cross-coupled devices gave most of
+       it, and 3 sigma alone used the whole Q window.
+     - A static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead
+       of a smaller StrongARM, with the divider tripled so that the pair's gate capacitance
+       leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). The offset
+       stays untrimmed.
+     - ``comparator_trip`` at every corner and ``comparator_trip_mismatch`` on 30 samples
+       at tt. comparator_trip at commit c500e66: 0.5081 at all four corners; 30 samples at
+       tt: 0.4996 to 0.5102, none outside. ``make mismatch`` on 8 samples of the whole
+       section is in the README.
+   * - 26
+     - serious
+     - At 125 C a readout step settled with a slow tail (1.0% short for 28 mV at ss_hot),
+       and the model read it as a one-slot leak, Q 17.88 against 26.65 on transistors and a
+       centre gain of -5.50 dB.
+     - Most of the tail came from the settling deck's 1 Gohm servos, which lost to the
+       switch leakage at 125 C. The nMOS cascodes are now 48 x 0.5 um, a quarter of the gate
+       that the booster drives (doc/failures/ota-booster-settling-hot.md). The model reads a
+       one-slot leak and a loss per pass from the two modes of a kicked block ring-down of
+       the resonator, OTA, bias block, decoder and track-and-hold, at the search's amplitude
+       and at a small one, and takes the rise of the loss with amplitude as its cubic
+       (doc/failures/model-settling-tail-hot.md). Nothing is fitted to the ringdown bench.
+     - Project row ``ota_settling`` on the settling bench at every corner; ``gain_model`` and
+       ``q_model_agreement`` at every corner. Model bench at commit 12bb2bf: q_error 0.02%,
+       0.04%, 0.02% and 0.06% at tt, ss_cold, ss_hot and ff_hot, gain -0.14, -0.13, -0.51
+       and -0.27 dB.
+   * - 27
+     - serious
+     - The drawn OTA's margin row was held to the schematic because the bias block in its
+       bench had no layout, and its pending reason blamed signoff.
+     - The reason was reworded at once. The bias block is drawn in layout/bias.tcl with its
+       sinks interdigitated round the reference, and both configurations list its layout.
+     - The ota configuration's ``pm_differential`` row, extracted with no schematic item.
+   * - 28
+     - minor
+     - dmloop and cmloop tied the feedback capacitors straight to the outputs and summing
+       nodes, without the readout switches.
+     - benches/common/readout.sp holds the readout loop with the resonator's real switches
+       at both loads, and dmloop, cmloop, ota_offset, noise and the settling deck include it.
+     - ``pm_differential`` and ``pm_common_mode`` at every corner. dmloop at commit
+       d48395d, extracted: 68.8 deg at tt and 68.0 deg at ff_hot.
+   * - 29
+     - minor
+     - The Q budget gave the split between the two modes as 0.7%, against 1.9% at ss_hot,
+       and the ring-down deck's operating point needed ngspice's fallbacks.
+     - The split is stated from the model bench's q and q_fs8 once the settling repair is
+       in (the README's results). The ring-down decks guess the bias levels with nodesets,
+       so dynamic gmin stepping converges at every corner with the bias block extracted.
+     - ringdown at every corner. Operating points of the ring-down deck with the OTA and
+       bias extracted, commit d696606: converged by dynamic gmin stepping at tt, ss_cold,
+       ss_hot, ff_hot and slow_cold_bcs.
+   * - 30
+     - serious
+     - The OTA's two cascode boosters are feedback amplifiers of their own, and no bench
+       showed their stability.
+     - scripts/booster_loops.tcl breaks each booster's inputs in the netlist that signoff
+       supplies. The faster boosters had 22 degrees in the pMOS booster's common-mode loop,
+       so each booster output carries a cap_cmim (0.2 pF nMOS side, 0.34 pF pMOS side).
+     - Project row ``booster_margin``, at least 60 deg at every corner. booster at commit
+       d48395d, extracted: 63.2, 62.9, 69.7 and 61.2 deg at tt, ss_cold, ss_hot and ff_hot.
+
+Review of the preamplified comparator
+-------------------------------------
+
+The comparator's plan for finding 25 was read before it was built, with development decks at
+tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with result
+   * - 31
+     - serious
+     - The planned power-up measure (reset the nodes on phie while not armed) would erase V1,
+       because armed is low in every hold slot. At ss_cold the hold latch came up set and the
+       held nodes floated at 0.57 V until the V1 slot.
+     - A clock detect inside the comparator holds the hold latch, the V2 latch and the
+       evaluation flop clear until the first phie. At ss_cold vrst then stays at 0.285 V.
+     - comparator_trip and the comparator bench at every corner, from the deck's own
+       operating point. A real supply ramp was not simulated for the comparator alone; the
+       powerup bench ramps the whole section.
+   * - 32
+     - serious
+     - The floating plates pumped vrst while the nodes were reset (0.559 V in the V1 slot at
+       ss_cold, 0.482 V at release).
+     - Both plates are parked on vocm whenever the nodes are reset outside the V1 slot.
+     - comparator_trip at every corner: 0.5081 at commit c500e66.
+   * - 33
+     - serious
+     - The 16-slot hold read 1.45 mV at a held node at ff_hot against its 0.5 mV budget, from
+       the preamplifier's outputs coupling back through its gate-drain capacitance.
+     - The B plate stays on vocm from the V1 slot until the V2 slot, so each held node keeps
+       about 1.8 pF to a driven node through the hold. No cascode was built.
+     - comparator bench at every corner, commit bf1a4e3: 0.096, 0.164, 0.211 and 0.161 mV at
+       tt, ss_cold, ss_hot and ff_hot.
+   * - 34
+     - serious
+     - The offset budget held at tt only, because the preamplifier's gain falls to 5.6 at
+       ss_hot with the planned pair.
+     - The 128 um^2 pair, with the divider tripled to keep its transfer. Its gain at ss_hot
+       is 6.36.
+     - ``comparator_trip_mismatch`` samples tt only, so the other corners are not sampled.
+       The StrongARM's share there is about 1.37 times that at tt.

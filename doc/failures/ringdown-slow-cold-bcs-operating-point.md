@@ -17,4 +17,4 @@ Copies of the deck that stop after the operating point showed which settings con
 With the default solver the whole deck ran through at slow_cold_bcs with q 27.532 and f0 10.698 MHz. At ss_cold the two solvers read the same Q (27.6658 with KLU, 27.6654 without), and the default solver took 5.8 minutes against 5.0 for KLU.
 
 ## Fix
-Not mended. Dropping KLU from every whole-section deck would add about 17% to their run time, and CI is already over its 150 CPU-minutes (signoff/pending, ci_cpu_time), so the decks keep KLU and the case is listed in signoff/pending (crossing_ringdown_slow_cold_bcs). In the clean-clone CI run of commit 7410d9d every deck at the signed-off corners found its operating point with KLU.
+The ring-down decks (benches/ringdown.sp and the model's block ring-down) now carry nodesets at the bias block's levels (vtail, vcascp, vcascn, vload, vocm, vsum and the kick taps). From that guess KLU's dynamic gmin stepping converges, with the OTA and the bias block both extracted, at tt, ss_cold, ss_hot, ff_hot and slow_cold_bcs. Without the nodesets the same operating points needed source stepping at ff_hot, and with the bias block extracted the block ring-down at ss_cold fell back to a transient operating point. The ring-down at slow_cold_bcs (`signoff sim review/crossings.toml ringdown --corner slow_cold_bcs`, commit d62d041 with the bias nodesets) ran through with KLU and read q 27.50 and f0 10.698 MHz. The first fix, an .ic at the outputs and summing nodes, sent the tt operating point to a transient one once the bias block was extracted, so it was dropped.
