@@ -6,6 +6,8 @@
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 10u
 ribias vdd ibias 100meg
+* bias line from the pin
+xwire_ibias ibias 0 cparasitic c=100f
 xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
 
 * readout phase, every slot
@@ -20,7 +22,7 @@ vt3 t3 0 0
 vt4 t4 0 {vdd}
 
 xloop vdd 0 sump sumn fbp fbn outp outn vsum vocm vtail vcascp vcascn vload read phie
-+ t0 t1 t2 t3 t4 readout
++ t0 t1 t2 t3 t4 readout refresh=1
 
 * readout steps
 * A new readout that differs by dv from the held output jumps the summing node by about
@@ -48,22 +50,27 @@ vstepn sumn fbn pwl(0 0
 * The summing nodes and the CMFB node hold charge only, so the bench sets their DC through
 * inductors, which then carry that current through the transient and nothing more. A
 * 1 Gohm resistor in their place loses to the switch leakage at 125 C and leaves the
-* output common mode near 0.28 V.
+* output common mode near 0.28 V. The CMFB servo has a gain of 1 from the output common
+* mode, as the sense and refresh capacitors have, so the operating point is the one that
+* the switched CMFB keeps.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
 lservop servop fbp 1e8
 lservon servon fbn 1e8
 raveragep outp average 1e9
 raveragen outn average 1e9
-ecm servocm vload average vocm 20
+ecm servocm vload average vocm 1
 lservocm servocm xloop.xota.cmfb 1e8
 
+* The whole-section decks' bias nodesets are left out. With them the transient stopped
+* on ibias within 2 ps at ss_hot and ff_hot.
 .nodeset v(outp)=0.48 v(outn)=0.48 v(sump)=0.45 v(sumn)=0.45 v(xloop.xota.cmfb)=0.33
 .nodeset v(xloop.xota.np)=0.16 v(xloop.xota.nn)=0.16 v(xloop.xota.gcnp)=0.5 v(xloop.xota.gcnn)=0.5
 .nodeset v(xloop.xota.dp)=0.8 v(xloop.xota.dn)=0.8 v(xloop.xota.gcpp)=0.4 v(xloop.xota.gcpn)=0.4
 
 * At reltol 1e-4 no operating point is found at tt, and at 1e-3 the transient stops.
-.option method=gear reltol=2e-4
+* chgtol is that of the whole-section decks, which cross the booster edges with it.
+.option method=gear reltol=2e-4 chgtol=3e-15
 
 .control
 set num_threads=1
@@ -133,9 +140,7 @@ print step_small_mv step_large_mv
 print error_small_up_pct error_small_down_pct error_large_up_pct error_large_down_pct error_negative_down_pct error_negative_up_pct
 
 * The operating point can fall back to a wrong transient one (0.13 V low at tt in one case),
-* so the output common mode is checked before the settling figure is given. The CMFB is held
-* in its amplifying phase, so the readout switches' charge walks the common mode by about
-* 20 mV over the first slots, which the 50 mV bound allows.
+* so the output common mode is checked before the settling figure is given.
 let out_cm_error_mv = 1000 * cm03
 print out_cm_error_mv
 if abs(out_cm_error_mv) < 50

@@ -1,16 +1,27 @@
 * OTA readout loop with the resonator's switches, capture bank and the next section's C1
 .subckt readout vdd vss sump sumn fbp fbn outp outn vsum vocm vtail vcascp vcascn vload
-+ read phie t0 t1 t2 t3 t4 params: hold=1
++ read phie t0 t1 t2 t3 t4 params: hold=1 refresh=0
 
 * fbp and fbn are the summing-side terminals of the readout switches. A deck ties them to
 * sump and sumn, or breaks the loop there.
 xota vdd vss sump sumn outp outn vocm cma cmb vtail vcascp vcascn vload ota
 
-* CMFB held in the amplifying phase
-* Clocking cma and cmb from phie as the phase decoder does stalled the settling deck's
-* transient at the refresh edges, so the refresh is left out here.
-xcma cma vss vdd vss sg13g2_inv_1
-xcmb cmb vdd vdd vss sg13g2_inv_1
+* CMFB phases, the phase decoder's gates
+* With refresh=0 (the default) their input sits low, so cma stays high and the CMFB stays in
+* its amplifying phase, as the small-signal decks need. With refresh=1 it follows phie_b,
+* and cma is high while phie is high and cmb while it is low.
+.param rphase={refresh > 0 ? 1 : 1e15} rheld={refresh > 0 ? 1e15 : 1}
+rcm_phase phie_b cm_phie_b {rphase} noisy=0
+rcm_held vss cm_phie_b {rheld} noisy=0
+xcma_gate cma_raw cm_phie_b cmb_late vdd vss sg13g2_nor2_1
+xcmb_gate cmb_raw cm_phie cma_late vdd vss sg13g2_nor2_1
+xcm_phie cm_phie cm_phie_b vdd vss sg13g2_inv_1
+xcma_delay1 cma_delay cma_raw vdd vss sg13g2_dlygate4sd3_1
+xcma_delay2 cma_late cma_delay vdd vss sg13g2_dlygate4sd2_1
+xcmb_delay1 cmb_delay cmb_raw vdd vss sg13g2_dlygate4sd3_1
+xcmb_delay2 cmb_late cmb_delay vdd vss sg13g2_dlygate4sd2_1
+xcma cma cma_raw vdd vss sg13g2_buf_2
+xcmb cmb cmb_raw vdd vss sg13g2_buf_2
 
 * switch drives, the phase decoder's gates
 * read is the slot phase of the path being read and phie the early phase. Bank 0 is read

@@ -25,7 +25,24 @@ The faster boosters then had too little margin of their own (booster deck, schem
 ## Fix
 The nMOS cascodes are 48 um by 0.5 um, and each booster output carries its capacitor. With the 0.11 and 0.25 pF capacitors the worst readout step was 0.23% at ss_hot, 0.05% at ff_hot, 0.07% at ss_cold and 0.04% at tt (settling deck, schematic), against the budget of 0.3%.
 
-With the OTA extracted the deck gives no figure at ss_cold and ff_hot, because the held CMFB lets the common mode walk 60 to 70 mV off vocm, and at ss_hot the transient stops at its first point. At tt it read 0.04% with the common mode 44 mV off. With the final 0.2 and 0.34 pF capacitors the schematic run at ss_hot stopped at its first time point, so the settling of the final sizing has no figure yet. The deck needs the CMFB refresh and a sturdier start before it can judge the OTA, so the row is not met. Not fixed.
+With the OTA extracted the deck gives no figure at ss_cold and ff_hot, because the held CMFB lets the common mode walk 60 to 70 mV off vocm, and at ss_hot the transient stops at its first point. At tt it read 0.04% with the common mode 44 mV off. With the final 0.2 and 0.34 pF capacitors the schematic run at ss_hot stopped at its first time point, so the settling of the final sizing has no figure yet. With the CMFB refreshed in its own phases the deck now gives figures, and ss_hot reads 0.38% (below). Not fixed.
 
 ## Deck notes
-At reltol 1e-4 ngspice finds no operating point at tt, and at 1e-3 the transient stops at t = 0, so the deck runs at 2e-4. Clocking cma and cmb from phie, as the phase decoder does, stopped the transient at the refresh edges, so the CMFB stays in its amplifying phase. The common mode then walks by about 20 mV over the first slots, and the deck gives no figure when it is more than 50 mV off vocm.
+At reltol 1e-4 ngspice finds no operating point at tt, and at 1e-3 the transient stops at t = 0, so the deck runs at 2e-4.
+
+The deck now refreshes the CMFB in its real phases. The readout loop takes the phase decoder's CMFB gates (cross-coupled NOR gates, delay cells and buffers), driven from phie, when it is given refresh=1, so cma is high while phie is high and cmb while it is low. The small-signal decks keep the default refresh=0, which holds the gate input low and leaves the CMFB in its amplifying phase as before. The CMFB node's servo now has a gain of 1 from the output common mode, the gain of the switched-capacitor loop, so the operating point is the one that the refreshed CMFB keeps, and the inductor only carries its operating-point current through the transient. The deck also runs at chgtol 3e-15, as the whole-section decks do, and has a 100 fF wire load on the bias pin.
+
+The bias nodesets of the whole-section decks did not help here. With them the operating point came from source stepping and the transient stopped within 2 ps on the ibias node at ss_hot and within 0.1 ps at ff_hot. The 100 fF on ibias let gmin stepping converge at ss_hot, but ff_hot still stopped at t = 0.
+
+## Refreshed CMFB runs
+OTA and bias block extracted, development copies of the deck with signoff's corner headers unless named.
+
+| Corner | Deck | Small step | Large step | settle_error_pct | Common mode at slot 3 | CPU time |
+|---|---|---|---|---|---|---|
+| tt | signoff sim, bias nodesets, no ibias load; operating point failed, transient one used | 28.01 mV | 340.1 mV | 0.026% | -14.2 mV | 248 s |
+| ss_hot | bias nodesets and ibias load | 27.94 mV | 339.2 mV | 0.380% (negative step going down) | -30.1 mV | about 245 s |
+| ss_hot | no bias nodesets, no ibias load | 27.94 mV | 339.2 mV | 0.380% | -29.1 mV | 245 s |
+| ss_cold | bias nodesets and ibias load | 27.96 mV | 339.6 mV | 0.119% (large step going up) | -31.3 mV | 267 s |
+| ff_hot | bias nodesets and ibias load | no figure, the transient stopped at 0.06 ps on ibias | | | | |
+
+The refreshed CMFB holds the common mode within about 31 mV of vocm at every corner that ran. The ss_hot figure of 0.38% misses the budget of 0.3%. Its worst step is the 0.34 V step down to zero from the negative level, and every step there is at 0.23% to 0.38%, so the main loop's own settling is short at 125 C. The row ota_settling is not met. The committed deck has no bias nodesets and has the ibias load, and it has not yet run at tt, ss_cold or ss_hot in that form.
