@@ -44,5 +44,6 @@ OTA and bias block extracted, development copies of the deck with signoff's corn
 | ss_hot | no bias nodesets, no ibias load | 27.94 mV | 339.2 mV | 0.380% | -29.1 mV | 245 s |
 | ss_cold | bias nodesets and ibias load | 27.96 mV | 339.6 mV | 0.119% (large step going up) | -31.3 mV | 267 s |
 | ff_hot | bias nodesets and ibias load | no figure, the transient stopped at 0.06 ps on ibias | | | | |
+| ff_hot | no bias nodesets, ibias load | no figure yet, the operating point came from source stepping and the transient had not finished after 11 min of CPU time, so it was stopped | | | | |
 
 The refreshed CMFB holds the common mode within about 31 mV of vocm at every corner that ran. The ss_hot figure of 0.38% misses the budget of 0.3%. Its worst step is the 0.34 V step down to zero from the negative level, and every step there is at 0.23% to 0.38%, so the main loop's own settling is short at 125 C. The row ota_settling is not met. The committed deck has no bias nodesets and has the ibias load, and it has not yet run at tt, ss_cold or ss_hot in that form.
