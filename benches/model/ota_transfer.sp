@@ -48,12 +48,12 @@ set num_threads=1
 * input capacitance at 10 MHz, with no output difference
 ac lin 1 1e7 1e7
 let c_in_ota = imag(vprobep#branch / v(sump)) / (2 * pi * 1e7)
-print c_in_ota
+set c_in_ota_value = "$&c_in_ota"
 
 * The input offset is read the way the offset bench reads it.
 op
 let ota_offset = v(sumn) - v(sump)
-print ota_offset
+set ota_offset_value = "$&ota_offset"
 
 * differential output from -0.4 V to 0.4 V, the search's V1 with some margin
 dc vtarget -0.4 0.4 0.02
@@ -67,5 +67,10 @@ while point < length(output)
   echo "transfer_in_$&point = $&in_value"
   let point = point + 1
 end
+
+* Figures are echoed after the last analysis. At ff_hot the sweep's 'Starting dynamic gmin
+* stepping' note on stderr landed inside an earlier printed line and cut its name.
+echo "c_in_ota = $c_in_ota_value"
+echo "ota_offset = $ota_offset_value"
 .endc
 .end
