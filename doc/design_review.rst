@@ -356,7 +356,10 @@ clean-clone CI run, with short runs at ss_hot and tt.
        so dynamic gmin stepping converges at every corner with the bias block extracted.
      - ringdown at every corner. Operating points of the ring-down deck with the OTA and
        bias extracted, commit d696606: converged by dynamic gmin stepping at tt, ss_cold,
-       ss_hot, ff_hot and slow_cold_bcs.
+       ss_hot, ff_hot and slow_cold_bcs. In CI 9 (commit dc42620, new OTA and comparator)
+       tt fell back to a transient operating point again, so this part stays open
+       (signoff/pending, ringdown_operating_point). The split in CI 9 is 1.0% at tt and
+       1.7% at ss_hot.
    * - 30
      - serious
      - The OTA's two cascode boosters are feedback amplifiers of their own, and no bench

@@ -14,70 +14,58 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
                                                                          ▼
  phi1..3, phie ──► phase_decoder (bank bit, switch drives, cma/cmb)     ota (pMOS telescopic, SC CMFB) ──► outp/outn
  bias: vsum, vocm, kick taps, OTA references                             │
- outp/outn ──► comparator (divider D = Ca/Cb, StrongARM, latch) ──► cal_search (SystemVerilog) ──► trim, mute, quench, kick
+ outp/outn ──► comparator (divider D = Ca/Cb, preamplifier, StrongARM, latch) ──► cal_search (SystemVerilog) ──► trim, mute, quench, kick
 ```
 
 ## Results
 
-The OTA is drawn, and every figure marked "CI 6" that comes from a bench with the OTA in it (the whole-section benches, dmloop, cmloop, noise and ota_offset) simulates it extracted from its layout (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip and switch_ron hold no OTA and are schematic. Runs of commits before ee015d9 (CI 2, run P and the older runs that the text names) come from the schematic throughout; the crossings and mismatch runs below simulate the OTA extracted, as each says. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. Figures marked "CI" are from a clean-clone `.ci/run` named under "CI run" below, which runs `signoff run` whole on each configuration. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15 (doc/failures/powerup-bench-timestep.md), and the search decks of startup and gain with xtrtol 2, because ngspice otherwise drops the time-step tolerance to 1 in a deck with XSPICE devices (doc/failures/section-bench-run-time.md, doc/failures/search-deck-mismatch-stall.md).
-
-The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section, with its curves. "CI 8" is the clean-clone `.ci/run` of commit c8a5671 with an empty HOME on 8 cores: 143 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending. It read the same figures as CI 6 in every row that CI 6 had. "CI 6" is the clean-clone `.ci/run` of commit 7410d9d with an empty HOME on 8 cores: 68 tests passed and 0 failed, and `signoff run` ended SIGNOFF OPEN on both configurations with every failing row on signoff/pending.
+"Model fix run" is `signoff sim signoff/curlew_if.toml model --corner ff_hot` on commit a72bf1b, which mended the OTA transfer deck's printed offset after CI 9 lost it at ff_hot; the OTA transfer deck is the only change from CI 9. "CI 9" is the clean-clone `.ci/run` of commit dc42620 with an empty HOME on 8 cores. Every bench with the OTA or the bias block in it simulates both from their extracted layouts (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip, comparator and switch_ron hold neither and are schematic. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
 |---|---|---|---|---|---|
-| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 6 |
-| q_trimmed, 25.2 to 30.8 | 28.59 | 27.64 | 27.43 | 28.06 | startup, CI 6 |
-| trimmed code, printed | 14 | 16 | 14 | 14 | startup, CI 6 |
-| q_drift, 25.2 to 30.8 (project row) | 28.02 at 125 C | 26.65 at 125 C | 28.65 at -40 C | 28.73 at -40 C | startup, CI 6 |
-| q_untrimmed at code 16 (stretch), 25.2 to 30.8 | 27.60 | 27.67 | 26.65 | 27.16 | ringdown, CI 6 |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.693 | 10.697 | ringdown, CI 6 |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.14 | | | | gain, CI 6 |
-| power_tt, at most 5 mW | 1.37 | | | | gain, CI 6 |
-| pm_differential, at least 60 deg, lower of both loads | 71.9 | 75.0 | 75.4 | 69.5 | dmloop, CI 6 |
-| pm_common_mode, at least 60 deg, lower of both loads | 88.2 | 78.2 | 95.9 | 110.3 | cmloop, CI 6 |
-| ota_dc_gain, at least 50 dB (project row) | 70.8 | 72.7 | 59.4 | 62.6 | dmloop, CI 6 |
-| powerup, at most 2 us | 0.52 | 0.45 | 0.52 | 0.73 | powerup, CI 6 |
-| noise, at most 200 uVrms (an estimate) | 99.3 | | 121.5 | 135.6 | noise, CI 6 |
-| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5059 | 0.5059 | 0.5059 | 0.5038 | comparator_trip, CI 6, schematic |
-| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4911 to 0.5229, 17 of 30 outside | | | | comparator_trip, CI 6, schematic, unmet |
-| ota_offset, within 6 mV at 3 sigma (project row) | -5.09 to 5.17 | | | | ota_offset, CI 6 |
-| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 6, schematic |
-| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 6, schematic |
-| V1 of the search, budget 0.34 V, printed | 0.341 | 0.316 | 0.314 | 0.355 | startup, CI 6 |
-| output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.29 to 0.64 V | 0.22 to 0.60 V | 0.23 to 0.67 V | startup, CI 6 |
-| model Q against the ring-down at code 16, at most 5% | 1.51 | 1.44 | 32.9 (unmet) | 23.6 (unmet) | model, CI 8 |
-| gain_model, -1.5 to 1.5 dB | 0.00 | 0.01 | -5.50 (unmet) | -3.35 (unmet) | model, CI 8 |
-| code found by the model's search, printed | 16 | 16 | 0 | 5 | model, CI 8 |
-| im3, at most 1% (stretch) | 0.0076 | 0.0077 | 0.0173 | 0.0077 | model, CI 8 |
-| group_delay, three sections, at most 1 us (stretch) | 0.50 | 0.50 | 0.49 | 0.52 | model, CI 8 |
-| image, at least 50 dB, 8 samples | 58.8 to 76.2 | | | | image, model, CI 8 |
-| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 25.78 to 30.14 (codes 21, 12, 19, 14) | | | | calibration, model, CI 8 |
-| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | model bench, CI 8, schematic |
-| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | model bench, CI 8, schematic |
-| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | model bench, CI 8, schematic |
-| logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, CI 8, RTL and routed netlist |
-| flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow, CI 8 |
-| flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow, CI 8 |
+| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 9 |
+| q_trimmed, 25.2 to 30.8 | 28.09 | 27.65 | 27.62 | 28.13 | startup, CI 9 |
+| trimmed code, printed | 15 | 16 | 14 | 14 | startup, CI 9 |
+| q_drift, 25.2 to 30.8 (project row) | 27.63 at 125 C | 26.78 at 125 C | 28.64 at -40 C | 28.71 at -40 C | startup, CI 9 |
+| q_untrimmed at code 16, 25.2 to 30.8 | 27.61 | 27.65 | 26.78 | 27.21 | ringdown, CI 9 |
+| q_fs8 at code 16, printed | 9.296 | 9.318 | 9.076 | 9.158 | ringdown, CI 9 |
+| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.694 | 10.697 | ringdown, CI 9 |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.13 | | | | gain, CI 9 |
+| power_tt, at most 5 mW | 1.45 | | | | gain, CI 9 |
+| pm_differential, at least 60 deg, lower of both loads | 68.8 | 70.1 | 70.9 | 68.0 | dmloop, CI 9 |
+| pm_common_mode, at least 60 deg, lower of both loads | 93.8 | 85.7 | 101.2 | 112.4 | cmloop, CI 9 |
+| ota_dc_gain, at least 50 dB (project row) | 70.1 | 72.5 | 58.4 | 60.7 | dmloop, CI 9 |
+| booster_margin, at least 60 deg (project row) | 63.3 | 63.1 | 69.9 | 61.3 | booster, CI 9 |
+| ota_settling, at most 0.3% (project row) | no figure (no operating point) | no figure (no operating point) | 0.38 (unmet) | no figure (time-out) | settling, CI 9 |
+| powerup, at most 2 us | 0.49 | 0.45 | 0.45 | 0.73 | powerup, CI 9 |
+| noise, at most 200 uVrms (an estimate) | 131.6 | | 159.0 | 171.8 | noise, CI 9 |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, CI 9, schematic |
+| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, CI 9, schematic |
+| ota_offset, within 6 mV at 3 sigma (project row) | -4.05 to 4.48 mV | | | | ota_offset, CI 9 |
+| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 9, schematic |
+| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 9, schematic |
+| V1 of the search, budget 0.34 V, printed | 0.341 | 0.316 | 0.315 | 0.354 | startup, CI 9 |
+| output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.29 to 0.64 V | 0.24 to 0.60 V | 0.28 to 0.66 V | startup, CI 9 |
+| q_model_agreement, at most 5% | 0.07 | 0.05 | 0.09 | 0.07 (model fix run) | model, CI 9 |
+| q_fs8 of the model against the ring-down's, printed | 9.274 / 9.296 | 9.300 / 9.318 | 9.133 / 9.076 | 9.209 / 9.158 (model fix run) | model, CI 9 |
+| gain_model, -1.5 to 1.5 dB | -0.14 | -0.12 | -0.45 | -0.25 (model fix run) | model, CI 9 |
+| code found by the model's search, printed | 16 | 16 | 12 | 14 (model fix run) | model, CI 9 |
+| im3, at most 1% (stretch) | 0.12 | 0.10 | 0.94 | 0.34 (model fix run) | model, CI 9 |
+| group_delay, three sections, at most 1 us (stretch) | 0.49 | 0.49 | 0.56 | 0.52 (model fix run) | model, CI 9 |
+| image, at least 50 dB, 8 samples | 58.9 to 77.0 | | | | image, model, CI 9 |
+| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.44 to 28.46 (codes 15, 16, 17, 16) | | | | calibration, model, CI 9 |
+| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | trim, CI 9, schematic |
+| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | trim, CI 9, schematic |
+| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | trim, CI 9, schematic |
+| logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, CI 9, RTL and routed netlist |
+| flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow, CI 9 |
+| flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow, CI 9 |
 
-q_drift after ss_cold and q_untrimmed at ss_hot are the same ring-down (ss, 1.14 V, 125 C, code 16) and read the same 26.65. The noise row takes C1 at the codes in the table, and its OTA term dominates. The planted circuit faults (Ca and Cb swapped in the comparator's divider, and a trim unit on the summing plate) failed the comparator_trip and trim_monotonic rows, the planted logic fault (sv2 one slot late) failed logic_bench, and the planted layout fault failed lvs, as they must (CI 8). With the OTA extracted, the search at tt ends on code 14 where the schematic OTA gave 16 (CI 2); its last decisions at tt are near ties (doc/failures/section-bench-run-time.md).
-
-"CI 2", the clean-clone run of commit 854f14c with the OTA as a schematic, read q_trimmed 27.73, 27.77, 27.79 and 28.31, q_drift 27.31, 26.93, 28.77 and 28.76, pm_differential 73.6, 76.4, 76.9 and 71.7 deg and ota_dc_gain 70.9, 72.9, 59.4 and 62.6 dB at tt, ss_cold, ss_hot and ff_hot, and gain_tt -0.10 dB.
+The ring-down's two modes split by 1.0% at tt, 1.1% at ss_cold, 1.7% at ss_hot and 1.0% at ff_hot (q against three times q_fs8, CI 9). The noise row takes C1 at code 14 at every corner, where the search now finds 15 at tt and 16 at ss_cold; benches share no results, so these codes follow the search by hand.
 
 ## CI run
 
-CI 8 took 37.8 minutes on 8 cores. `signoff run` of the section took 11,435 s of user time (190.6 CPU-minutes), over the 150 CPU-minutes that keep CI within two hours on a 2-core machine and over the 30-minute aim (ci_cpu_time on signoff/pending). It added the model bench at four corners (about 5 CPU-minutes each, 3 of them in its transistor ring-down at code 16), the planted trim fault, which reruns the model bench at every corner, the image bench (8 samples of about 2.4 CPU-minutes), the calibration bench (4 samples of about 2.4 CPU-minutes), and the logic and flow benches (seconds, after the 80 CPU-seconds of `make flow`). The tables below are from CI 6. CI 6 took 20.3 minutes on 8 cores. `signoff run` of the section took 9,201 s of user time (153.3 CPU-minutes) and that of the OTA's configuration 55 s, over the 150 CPU-minutes that keep CI within two hours on a 2-core machine; this is on signoff/pending (ci_cpu_time, doc/failures/ci-cpu-time-extracted-ota.md). CI 3 (commit b086bb5) was green too and took 21.5 minutes and 9,801 s. CI 4 (commit 3af90dc) and CI 5 (commit cfb41fb) simulated the OTA from two merged netlists, and failed ota_offset and two decks at ss_cold; that change was taken back. CI 2 took 19.4 minutes and 8,409 s with the OTA as a schematic. The runs of CI 6, each with up to seven others on the machine, in minutes:
-
-| Bench | tt | ss_cold | ss_hot | ff_hot | CPU-minutes |
-|---|---|---|---|---|---|
-| startup, the search | 14.3 | 15.1 | 14.1 | 13.9 | |
-| startup, the drift ring-down | 3.8 | 4.1 | 4.0 | 3.7 | 72.9 in all |
-| gain | 14.4 | | | | 14.4 |
-| powerup | 6.9 | 6.7 | 6.5 | 5.7 | 25.9 |
-| ringdown | 3.9 | 4.2 | 4.2 | 4.7 | 17.0 |
-| comparator_trip, 4 corners and 30 samples, about 0.5 min each | | | | | 17.8 |
-| every other bench | | | | | 3.9 |
-
-The drift ring-down adds no more than the ringdown bench takes. gain finishes within its 15-minute limit. startup takes 17.7 to 19.2 minutes against its 15-minute limit, and its search and powerup miss their aims of 10 and 3 minutes; these are on signoff/pending (bench_time).
+CI 9 (commit dc42620) was not green. It took 57.8 minutes on 8 cores, and `signoff run` of the section took 16,912 s of user time (281.9 CPU-minutes), over both the 30-minute aim and the 150 CPU-minutes that keep CI within two hours on a 2-core machine (bench_time and ci_cpu_time on signoff/pending, doc/failures/ci-cpu-time-extracted-ota.md). The section ended SIGNOFF FAIL for two reasons. The model bench at ff_hot lost its OTA offset to a solver note on stderr that cut the printed line, which commit a72bf1b mends (the model fix run above met every model row at ff_hot). The settling row gave no figure at tt, ss_cold and ff_hot, and is on signoff/pending. The ota configuration ended SIGNOFF FAIL because its dmloop deck now includes the readout loop's trim array, which signoff/ota.toml does not list (signoff/pending, ota:spec:pm_differential). drc, lvs, pex and the planted layout fault passed there, and all four planted faults were caught. tests/run_all.tcl passed 162 tests.
 
 ## Layout
 
@@ -92,29 +80,31 @@ The simulated netlist is signoff's own capacitance-only extraction, in which Mag
 
 The layout takes 90.7 by 167.5 um (15,195 um2 of drawn area, as lvs reports it). `signoff run signoff/ota.toml` on commit ee015d9 gave zero DRC errors in the kit's KLayout deck, an LVS match of 66 devices and 13 ports, and a capacitance-only extraction of which 105 to 165 fF sits on each node of the signal path (mostly source to drain strips of the wide devices). In CI 3 (the same layout) signoff's pex figure ota.wiring_fF read 1,904 fF of wiring in all. The planted layout fault (tests/faults/layout_pair_gates_swapped.patch) swaps the gates of two input-pair pieces, and lvs refuses it. doc/ota_layout.png is drawn by scripts/layout_png.py through `make layout-png` from the GDS of the same commit.
 
-The bias block is not drawn. In signoff/ota.toml the dmloop deck needs it, so signoff holds the OTA's row to the schematic although the OTA in that deck is the extracted one.
+The bias block is drawn too (layout/bias.tcl, in the same band, track and trunk scheme). Its seven 10 uA sinks are interdigitated with two vsum sinks either side of the reference and dummies at both ends, the pMOS sources sit either side of their reference, and the reference string's four rppd pieces stand side by side at equal width. The kit's cap_cmim generator draws at most 30 um a side, so the two largest reservoirs are four squares each. Magic writes rppd without the EXTBlock layer, so scripts/layout_extblock.py adds it in KLayout. Both configurations list the bias block's layout, so the ota configuration's differential margin row runs with both blocks of its deck extracted.
+
+The OTA's nMOS cascodes are now 48 x 0.5 um and each booster output carries a cap_cmim (0.2 pF on the nMOS side, 0.34 pF on the pMOS side), drawn in layout/ota.tcl. In CI 9 lvs and drc passed on both blocks, with 15,698 um2 for the OTA and 24,628 um2 for the bias block.
 
 ## Mismatch
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-The comparator with its divider (`signoff sim signoff/curlew_if.toml comparator_trip --corner tt --samples 30`, commit 0fd5db2) misses its share of the Q budget. The band for the trip ratio is 0.4961 to 0.5175 (the 2.6% of Q for the comparator offset and 0.5% for the divider around D = 0.507), and 20 of the 30 samples lay outside it, with a sigma of at least 0.0154 against about 0.003. With the wider node reset switches, CI 6 (schematic, the comparator holds no OTA) read 0.4911 to 0.5229 with 17 of 30 outside and a sigma of at least 0.0117 (the bisection window clips the extremes). Four redesigns were tried (doc/failures/comparator-mismatch-offset.md). Meeting the share needs an offset-stored comparator or one whose latch sits behind a preamplifier with real gain.
+The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 9 (schematic). The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
 
-The OTA's input-referred offset (`signoff sim signoff/curlew_if.toml ota_offset --corner tt --samples 30`, commit 0f01218, gain-boosted OTA with 96 x 1 um nMOS cascodes) had a sigma of 1.73 mV, -5.25 to 5.16 mV at 3 sigma against the 6 mV budget, on the schematic. With the OTA extracted, CI 6 read -5.09 to 5.17 mV. Through the ring-down (0.27 Vos) that is 1.1% of Q against 1.3%. With the 48 x 0.5 um nMOS cascodes of the first boosted version the sigma was 2.09 mV and the row missed (doc/failures/ota-offset-boosters.md), and the first-cut OTA gave 1.40 mV.
+The OTA's input-referred offset reads -4.05 to 4.48 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 9). A run of the same 30 samples at ff_hot outside CI, on commit d48395d, read -6.07 to 5.75 mV, just over the 6 mV budget, and is listed in signoff/pending (ota_offset_ff_hot).
 
-The whole section's search under mismatch (`make mismatch`: the search and its ring-down, 8 samples at tt) was run on commit a254db6, with the OTA extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes. Seven of the eight samples trimmed into 25.2 to 30.8. Sample 2 trimmed to code 10 and Q 30.92, above the limit, and stays in as a listed miss (signoff/pending, mismatch_search_sample_2). The comparator's offset shows as a spread of nine codes.
+`make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d62d041, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 15.4 minutes and 111 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| code | 16 | 10 | 14 | 14 | 16 | 12 | 12 | 18 |
-| Q after trim | 27.64 | 30.92 (miss) | 28.49 | 28.66 | 27.34 | 29.68 | 29.65 | 26.71 |
-| V1 (V) | 0.334 | 0.341 | 0.340 | 0.340 | 0.332 | 0.342 | 0.341 | 0.334 |
+| code | 16 | 16 | 15 | 16 | 15 | 15 | 16 | 14 |
+| Q after trim | 27.60 | 27.67 | 27.83 | 27.58 | 28.06 | 28.18 | 27.59 | 28.60 |
+| V1 (V) | 0.333 | 0.332 | 0.344 | 0.335 | 0.340 | 0.344 | 0.334 | 0.338 |
 
-Without mismatch the same section trimmed to code 14 at tt (start-up run of doc/failures/search-deck-mismatch-stall.md), so the offset moved the code by -4 to +4 and the Q by -6.6% to +8.1% of the nominal 28.59. On commit 5fba0f9, with xtrtol 3 in the search deck, samples 2 and 3 stopped at 2.417 us; the search decks now run with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md).
+With the first-cut comparator the same run (commit a254db6) spread over codes 10 to 18 and trimmed one sample to Q 30.92.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit a866d69 (the OTA extracted, the comparator with its 4 um node reset switches, the other blocks schematic) with four runs at once, in 17.9 minutes.
+The crossings below were run before the comparator's preamplifier, the OTA's faster boosters and the drawn bias block, and have not been run again since. `make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit a866d69 (the OTA extracted, the comparator with its 4 um node reset switches, the other blocks schematic) with four runs at once, in 17.9 minutes.
 
 | Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switch_settling / boot Ron | powerup settle | ringdown q, f0 |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +114,7 @@ Without mismatch the same section trimmed to code 14 at tt (start-up run of doc/
 | fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 73.4 deg / 64.0 dB | 93.9 deg | 0.5037, 0.324 mV | 0.39 / 309 ohm | 0.59 us | 27.00, 10.696 MHz |
 | fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 73.0 deg / 75.4 dB | 77.0 deg | 0.5056, 0.128 mV | 0.30 / 212 ohm | 0.56 us | 27.81, 10.699 MHz |
 
-Every block holds its rows at every crossing, except that the ring-down deck at slow_cold_bcs stops before its first time step. KLU finds no operating point there with the extracted OTA, while the default solver does, and a copy of the deck run with it read q 27.53 and f0 10.698 MHz (doc/failures/ringdown-slow-cold-bcs-operating-point.md). The case is listed in signoff/pending (crossing_ringdown_slow_cold_bcs).
+Every block held its rows at every crossing, except that the ring-down deck at slow_cold_bcs stopped before its first time step because KLU found no operating point. With the bias nodesets that the ring-down decks now carry, the same crossing ran through with KLU on commit d62d041 (OTA and bias block extracted) and read q 27.50 and f0 10.698 MHz (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
 
 The comparator used to break at fast_cold_wcs. A bench trial that starts with the divider plates below ground pumped the reset reservoir to 0.65 V, and the 1 um node reset switches released the held nodes 54 mV apart, so the 16-slot bench tripped at 0.450. With 4 um switches the nodes settle within the V1 slot (doc/failures/comparator-fast-cold-crossing.md). comparator_trip reads 0.5059 there and the same as before at the signed-off corners, apart from tt, which moved one bisection step to 0.5059.
 
@@ -135,19 +125,19 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 | Term | Share of Q | This design | Source |
 |---|---|---|---|
 | SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
-| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 10% at 3 sigma, with the divider (sigma at least 0.0117 in CI 6) | comparator_trip, 30 samples (above) |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 9) | comparator_trip, 30 samples (above) |
 | OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.1% | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
-| comparator node droop over 16 slots at ff_hot | 0.5% | 0.21 mV of droop against 0.5 mV | comparator at ff_hot, commit 0fd5db2 |
+| comparator node droop over 16 slots at ff_hot | 0.5% | 0.16 mV of droop against 0.5 mV (0.21 mV at ss_hot) | comparator, commit bf1a4e3 |
 | noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
 | kick and charge injection | 1.0% | inside the trimmed-Q figures | startup |
-| settling leak between the two modes | 1.1% | within 0.7% | ringdown, q against 3 q_fs8 |
+| settling leak between the two modes | 1.1% | 1.0% at tt, 1.7% at ss_hot | ringdown, q against 3 q_fs8, CI 9 |
 | ring-down measurement | 0.5% | within 0.04% on known answers | tests/test_measurements.tcl |
 | simulator tolerance of the whole-section decks | 1.0% (added) | Q reads 0.47% low against reltol 1e-4 | ringdown at tt, doc/failures/section-bench-run-time.md |
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is now a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The comparator offset is the term that breaks the budget in fact, and the whole-section mismatch run shows the trimmed Q moving by up to 8.1% with it, and one of its eight samples trimming above 30.8.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes at ss_hot, 1.7%, is over its 1.1% share as well. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.58 to 28.60.
 
 ## Running
 
@@ -188,9 +178,9 @@ In ngspice the analog section is `curlew_if` (ip/curlew_if.sp) with the search l
 | ip/trim_array.sp | binary 5-bit array of 2 x 2 um cap_cmim units, switched on the summing plate |
 | ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd |
 | ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB, both cascode pairs gain-boosted by a folded-cascode booster for each side, 0.2 pF on each output |
-| layout/ota.tcl | the OTA's layout in Magic, from the kit's device generators |
+| layout/ota.tcl, layout/bias.tcl | the OTA's and the bias block's layouts in Magic, from the kit's device generators |
 | ip/bias.sp | OTA references, vsum that follows the pMOS threshold, vocm and the kick taps from an rppd string, reservoir capacitors |
-| ip/comparator.sp | charge-redistribution divider (D = Ca/Cb), pMOS-input StrongARM, SR latch |
+| ip/comparator.sp | charge-redistribution divider (D = Ca/Cb), static pMOS preamplifier, StrongARM, SR latch |
 | ip/phase_decoder.sp | bank flip-flop and switch drives from the kit's standard cells |
 | ip/curlew_if.sp | the top, with estimated wire loads between blocks |
 | rtl/cal_search.sv | the search: synchroniser, mute, five 20-slot trials MSB first, done and trim[4:0]; reset holds code 16 |
@@ -211,4 +201,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every row that is not met, each with its reason, and CI prints it. Every part of the specification is built. Not met: the model's centre gain and Q at the two hot corners, where the OTA's slow settling tail reads as a one-slot leak of 3 to 5% (doc/failures/model-settling-tail-hot.md), the comparator's offset under mismatch (and with it one of the eight whole-section mismatch samples, which trims above 30.8), the ring-down at the slow, cold, bcs crossing (no operating point with KLU), the bench times, CI's CPU time and the simulator tolerance against the Q budget. The OTA configuration's loop row stays open because signoff holds it to the schematic while the bias block in its deck is not drawn (a 'tool:' row). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the model bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every row that is not met, each with its reason, and CI prints it. Every part of the specification is built. Not met: the OTA's settling row (0.38% at ss_hot against 0.3%, and no figure at tt and ff_hot from the settling deck, doc/failures/ota-booster-settling-hot.md), the OTA offset at ff_hot outside CI, the bench times, CI's CPU time and the simulator tolerance against the Q budget. im3, a stretch row, reads 0.94% at ss_hot, close to its 1%, because the loss per pass rises with amplitude at 125 C. The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.

@@ -27,3 +27,6 @@ The machine's own speed moves as well. comparator_trip, whose deck did not chang
 
 ## Fix
 Not mended. The configurations simulate signoff's own extraction again, and the shorter ring-down decks are the only saving kept. CI 6, the clean-clone run of commit 7410d9d, was green in 20.3 minutes, and its section run took 9,201 s of user time (153.3 CPU-minutes): startup 72.9, powerup 25.9, comparator_trip 17.8, ringdown 17.0 and gain 14.4 CPU-minutes, every other bench 3.9 together, and the planted fault's reruns the rest. The ring-down figures were those of the table above. CI's CPU time stays on signoff/pending (ci_cpu_time) with the figure of the last run. Meeting the budget needs fewer transistors in the whole-section decks, or a merged OTA netlist that the kit's models treat as they treat the per-finger one.
+
+## CI 9
+CI 9, the clean-clone run of commit dc42620, took 57.8 minutes on 8 cores, and the section's signoff run took 16,912 s of user time (281.9 CPU-minutes) and 56.2 minutes of wall time. The planted trim fault now reruns a trim bench of about 1 CPU-minute instead of the model bench, and the faults took 86 s. Against that, the model bench's block ring-down adds about 3.5 CPU-minutes a corner, the preamplified comparator's trip deck is slower (30 samples and four corners), the settling and booster benches are new, and the settling deck ran into signoff's 30-minute time-out at ff_hot. Not mended.
