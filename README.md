@@ -65,7 +65,7 @@ The ring-down's two modes split by 1.0% at tt, 1.1% at ss_cold, 1.7% at ss_hot a
 
 ## CI run
 
-CI 9 (commit dc42620) was not green. It took 57.8 minutes on 8 cores, and `signoff run` of the section took 16,912 s of user time (281.9 CPU-minutes), over both the 30-minute aim and the 150 CPU-minutes that keep CI within two hours on a 2-core machine (bench_time and ci_cpu_time on signoff/pending, doc/failures/ci-cpu-time-extracted-ota.md). The section ended SIGNOFF FAIL for two reasons. The model bench at ff_hot lost its OTA offset to a solver note on stderr that cut the printed line, which commit a72bf1b mends (the model fix run above met every model row at ff_hot). The settling row gave no figure at tt, ss_cold and ff_hot, and is on signoff/pending. The ota configuration ended SIGNOFF FAIL because its dmloop deck now includes the readout loop's trim array, which signoff/ota.toml does not list (signoff/pending, ota:spec:pm_differential). drc, lvs, pex and the planted layout fault passed there, and all four planted faults were caught. tests/run_all.tcl passed 162 tests.
+CI 9 (commit dc42620) was not green. It took 57.8 minutes on 8 cores, and `signoff run` of the section took 16,912 s of user time (281.9 CPU-minutes), over both the 30-minute aim and the 150 CPU-minutes that keep CI within two hours on a 2-core machine (bench_time and ci_cpu_time on signoff/pending, doc/failures/ci-cpu-time-extracted-ota.md). The section ended SIGNOFF FAIL for two reasons. The model bench at ff_hot lost its OTA offset to a solver note on stderr that cut the printed line, which commit a72bf1b mends (the model fix run above met every model row at ff_hot). The settling row gave no figure at tt, ss_cold and ff_hot, and is on signoff/pending. The ota configuration ended SIGNOFF FAIL because its dmloop deck now includes the readout loop's trim array, which signoff/ota.toml did not list. A commit after CI 9 lists trim_array and boot_switch there, and `signoff run signoff/ota.toml` then ends SIGNOFF OPEN, with the row held to the schematic until those two blocks are drawn (signoff/pending, ota:spec:pm_differential). drc, lvs, pex and the planted layout fault passed there, and all four planted faults were caught. tests/run_all.tcl passed 162 tests.
 
 ## Layout
 
