@@ -35,7 +35,8 @@ rinn src_n inn 200
 * bias starting guess
 * With the bias block extracted, Newton from zero finds no operating point at some corners
 * and ngspice falls back to source stepping or a transient operating point. Guesses at the
-* bias levels let dynamic gmin stepping converge at every corner.
+* bias levels let dynamic gmin stepping converge at ss_cold, ss_hot, ff_hot and slow_cold_bcs,
+* but at tt the deck still falls back to a transient operating point.
 .nodeset v(xdut.vtail)=0.55 v(xdut.vcascp)=0.3 v(xdut.vcascn)=0.57 v(xdut.vload)=0.42
 .nodeset v(xdut.vocm)=0.47 v(xdut.vsum)=0.45 v(xdut.vkp)=0.65 v(xdut.vkn)=0.27
 
