@@ -31,10 +31,13 @@ proc via {layer x y {half 0.1}} {
 # A device with its core (diffusion and metal1) from x and its diffusion from y. The pMOS
 # generator draws 0.31 um of n-well round the core, and the nMOS generator 0.18 um of poly
 # below the diffusion. Returns the core width.
+# Under 0.3 um the source and drain pads stand above the diffusion, so the gate contact
+# is moved 0.1 um further out to keep its metal1 clear of them.
 proc device {name type w l nf x y} {
     box values 0 0 0 0
+    set contact_distance [expr {$w < 0.3 ? 0.32 : 0.22}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 viagate 0 conn_gates 1 doports 0
+        topc 1 botc 0 viagate 0 conn_gates 1 doports 0 gate_to_polycont $contact_distance
     select cell $name
     lassign [box values] x0 y0 x1 y1
     if {$type eq "pmos"} { set inset 0.31; set below 0.31 } else { set inset 0; set below 0.18 }
@@ -84,10 +87,15 @@ proc place_band {band type pieces} {
         set centre [expr {$x + $core / 2.0}]
 
         # source and drain strips alternate from the left, drain first
+        # Below 0.5 um the contact pads are under metal1's minimum area, so their metal1
+        # is drawn on downward.
         for {set strip 0} {$strip <= $nf} {incr strip} {
             set net [expr {$strip % 2 == 0 ? $drain : $source}]
             set sx [expr {$centre + ($strip - $nf / 2.0) * $pitch}]
             lappend connections [list $band strip $net $sx $bottom]
+            if {$w < 0.5} {
+                rect metal1 [expr {$sx - 0.15}] [expr {$bottom - 0.3}] [expr {$sx + 0.15}] [expr {$bottom + 0.05}]
+            }
         }
 
         # gate bar reached between the middle fingers

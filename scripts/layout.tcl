@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Draw the OTA and the bias block with Magic into build/layout, and the OTA's picture with --png
+# Draw the drawn blocks with Magic into build/layout, and the OTA's picture with --png
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 if {![info exists env(PDK_ROOT)]} {
@@ -46,6 +46,7 @@ proc draw {cell} {
 
 draw ota
 draw bias
+draw boot_switch
 
 # Magic writes the bias block's rppd resistors without EXTBlock, which the kit's LVS needs
 if {[catch {exec klayout -zz -r scripts/layout_extblock.py -rd gds=$out_dir/bias.gds 2>@1} message]} {
