@@ -46,6 +46,7 @@ proc draw {cell} {
 
 draw ota
 draw bias
+draw trim_array
 draw boot_switch
 
 # Magic writes the bias block's rppd resistors without EXTBlock, which the kit's LVS needs
