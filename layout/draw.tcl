@@ -56,10 +56,10 @@ proc stack_tracks {table band nets first step} {
     }
 }
 
-# One band of MOS pieces {name w l fingers drain gate source bulk}, above the last band.
-# Pieces of one device (name_1, name_2, ...) are joined in parallel by their tracks, and a
-# change of bulk net starts a new well or substrate tap.
-proc place_band {band type pieces} {
+# One band of MOS pieces {name w l fingers drain gate source bulk}, above the last band and
+# from x. Pieces of one device (name_1, name_2, ...) are joined in parallel by their tracks,
+# and a change of bulk net starts a new well or substrate tap.
+proc place_band {band type pieces {x 1.0}} {
     global connections previous_top previous_well_top band_right track_pitch piece_gap well_gap
     set drains {}
     set gates {}
@@ -75,7 +75,6 @@ proc place_band {band type pieces} {
     set low [expr {$previous_top + $track_pitch + 1.3 + $track_pitch * ([llength $drains] - 1)}]
     set bottom [on_grid [expr {max($low, $previous_well_top + 3.16)}]]
 
-    set x 1.0
     set well ""
     set segments {}
     foreach piece $pieces {
@@ -158,10 +157,13 @@ proc span {net y} {
 }
 
 # Every connection reaches its track, and every track runs right to its trunk on metal3.
-# A pin is a metal2 pad at height y on a track above or below it, 0.3 um wide.
+# A track of a net with no trunk only joins its own connections.
+# A pin is a metal2 pad at height y on a track above or below it, 0.3 um wide, and a riser
+# is a metal4 line that lands on the track at x through via3.
 proc run_tracks {} {
     global connections track_y gate_y trunk_x trunk_width
     set track_left {}
+    set track_right {}
     foreach connection $connections {
         lassign $connection band kind net x y
         switch $kind {
@@ -193,15 +195,29 @@ proc run_tracks {} {
                 via via2 $x $ty
                 set left [expr {$x - 0.15}]
             }
+            riser {
+                set ty [dict get $track_y $band $net]
+                via via3 $x $ty
+                set left [expr {$x - 0.15}]
+            }
         }
         set key [list $ty $net]
         if {![dict exists $track_left $key] || $left < [dict get $track_left $key]} {
             dict set track_left $key $left
         }
+        set right [expr {2 * $x - $left}]
+        if {![dict exists $track_right $key] || $right > [dict get $track_right $key]} {
+            dict set track_right $key $right
+        }
     }
 
     dict for {key left} $track_left {
         lassign $key ty net
+        if {![dict exists $trunk_x $net]} {
+            rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.15}] \
+                [expr {[dict get $track_right $key] + 0.2}] [expr {$ty + 0.15}]
+            continue
+        }
         set tx [dict get $trunk_x $net]
         set half [expr {[dict get $trunk_width $net] / 2.0}]
         rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.15}] [expr {$tx + $half}] [expr {$ty + 0.15}]

@@ -6,9 +6,11 @@
 # share the array's centre. Bit 0 is the unit next to it. A column of dummies closes each
 # end, so every unit has a neighbour on both sides and one open side.
 #
-# The top plates (TopMetal1) of a column run out of the array to TopVia1 on a metal5
-# island and down to a metal2 pin over a track, as in the OTA layout, while each dummy's
-# top plate drops onto the sheet. TopMetal1 needs 1.64 um of space, which sets the pitch.
+# Each column's top plate (TopMetal1) runs out of the array to TopVia1 on a metal5 island
+# and down to a metal2 pin over its bit's bus, and each dummy's top plate drops onto the
+# sheet. The buses sit between the array and the switches, which stand under the middle
+# of the array and reach their buses through metal4 risers, so that no node wire is longer
+# than its bit's spread. TopMetal1 needs 1.64 um of space, which sets the pitch.
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 start_cell trim_array trim_array_cells
@@ -24,25 +26,30 @@ set bands {
 
 # unit array, top row first: the bit of each unit, or d for a dummy
 set rows {
-    {d 4 3 4 2 4 3 4 1 d 4 3 4 2 4 3 4 d}
-    {d 4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4 d}
+    {d 3 4 4 2 4 4 3 1 d 3 4 4 2 4 4 3 d}
+    {d 3 4 4 2 4 4 3 0 1 3 4 4 2 4 4 3 d}
 }
 set unit 2.0
 set pitch 3.28
+set left 1.6
+set column_count [llength [lindex $rows 0]]
+set row_count [llength $rows]
 
-# trunks, left to right, with their widths
+# trunks for the ports, left to right, with their widths
 set trunk_order {
-    vss 1.2 sum 0.6 t0 0.3 t1 0.3 t2 0.3 t3 0.3 t4 0.3
-    node0 0.3 node1 0.3 node2 0.3 node3 0.3 node4 0.3 plate 0.6
+    vss 1.2 sum 0.6 t0 0.3 t1 0.3 t2 0.3 t3 0.3 t4 0.3 plate 0.6
 }
 set ports {plate sum t0 t1 t2 t3 t4 vss}
 
-foreach {band type pieces} $bands { place_band $band $type $pieces }
+set middle [expr {$left + ($column_count * $pitch - $pitch + $unit) / 2.0}]
+place_band switches nmos [lindex $bands 2] [expr {$middle - 3.0}]
 
-# A pin from a top plate strip at x, y down to metal2, for a track below or above
-proc pin {x y} {
+# A pin from a top plate strip at x, y down to metal2, with its vias below TopVia1 moved
+# right by shift
+proc pin {x y {shift 0}} {
     via via5 $x $y 0.31
-    rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + $shift + 0.31}] [expr {$y + 0.31}]
+    set x [expr {$x + $shift}]
     via via4 $x $y
     rect metal4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     via via3 $x $y
@@ -61,21 +68,18 @@ proc strip {x y0 y1} {
     rect metal6 [expr {$x - 0.82}] $y0 [expr {$x + 0.82}] $y1
 }
 
-# rows from the bottom, with the pins below and above them
-set nodes {node0 node1 node2 node3 node4}
-set lower_first [expr {$previous_top + $track_pitch * [llength $nodes]}]
-stack_tracks track_y array $nodes $lower_first -$track_pitch
-set lower_pin [expr {$lower_first + 0.8}]
+# buses, then the rows, with the pins below and above them
+# The buses stand 2 um apart, the longest nearest the array, to keep the nodes apart.
+set buses {node4 node3 node2 node1 node0}
+set bus_pitch 2.0
+set bus_top [expr {$previous_top + 1.0 + $bus_pitch * ([llength $buses] - 1)}]
+stack_tracks track_y array $buses $bus_top -$bus_pitch
+set lower_pin [expr {$bus_top + 0.8}]
 set sheet_bottom [expr {$lower_pin + 0.6}]
 set row_bottom [expr {$sheet_bottom + 0.6}]
-set row_count [llength $rows]
 set row_top [expr {$row_bottom + ($row_count - 1) * $pitch + $unit}]
 set sheet_top [expr {$row_top + 0.6}]
 set upper_pin [expr {$sheet_top + 0.6}]
-stack_tracks gate_y array {node1} [expr {$upper_pin + 0.8}] $track_pitch
-
-set column_count [llength [lindex $rows 0]]
-set left 1.6
 set sheet_right [expr {$left + ($column_count - 1) * $pitch + $unit + 0.6}]
 rect metal5 [expr {$left - 0.6}] $sheet_bottom $sheet_right $sheet_top
 
@@ -105,7 +109,8 @@ for {set column 0} {$column < $column_count} {incr column} {
 
 # top plates of each column
 # A column of one bit is one strip with its pin below. In a mixed column the lower unit
-# leaves downward and the upper one upward, since only two rows are drawn.
+# leaves downward and the upper one upward, since only two rows are drawn, and the upper
+# pin drops back to its bus on metal2 under the sheet.
 set low_centre [expr {$row_bottom + $unit / 2.0}]
 set high_centre [expr {$row_top - $unit / 2.0}]
 for {set column 0} {$column < $column_count} {incr column} {
@@ -133,11 +138,20 @@ for {set column 0} {$column < $column_count} {incr column} {
         tie $x $y
     } else {
         strip $x $high_centre [expr {$upper_pin + 0.65}]
-        pin $x $upper_pin
-        lappend connections [list array upper node$upper $x $upper_pin]
+        pin $x $upper_pin 0.65
+        lappend connections [list array lower node$upper [expr {$x + 0.65}] $upper_pin]
     }
 }
 set band_right [expr {max($band_right, $sheet_right)}]
+
+# switch drains up to their buses
+foreach connection $connections {
+    lassign $connection band kind net x
+    if {$band ne "switches" || $kind ne "strip" || $net ni $buses} { continue }
+    lappend connections [list switches riser $net $x 0] [list array riser $net $x 0]
+    rect metal4 [expr {$x - 0.15}] [expr {[dict get $track_y switches $net] - 0.15}] \
+        [expr {$x + 0.15}] [expr {[dict get $track_y array $net] + 0.15}]
+}
 
 set channel_right [place_trunks $trunk_order [expr {$band_right + 2.0}]]
 run_tracks
