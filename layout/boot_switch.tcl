@@ -8,12 +8,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 start_cell boot_switch boot_switch_cells
 
 # bands, bottom to top: {name w l fingers drain gate source bulk}
+# xbotin comes first and xmain last, so the tracks of a and b lie at the band's two ends.
 set bands {
     nmos nmos {
+        {xbotin 2 0.13 1 a gate bot vss} {xbotrst 1 0.13 1 bot enb_late vss vss}
+        {xctldn 0.5 0.13 1 ctl en bot vss} {xctltrk 0.5 0.13 1 ctl gate bot vss}
+        {xcascode 1 0.13 1 gate vdd mid vss} {xoff 0.3 0.13 1 mid enb vss vss}
         {xinvn 0.3 0.13 1 enb en vss vss} {xlaten 0.15 2 1 enb_late en vss vss}
-        {xoff 0.3 0.13 1 mid enb vss vss} {xcascode 1 0.13 1 gate vdd mid vss}
-        {xbotrst 1 0.13 1 bot enb_late vss vss} {xctldn 0.5 0.13 1 ctl en bot vss}
-        {xctltrk 0.5 0.13 1 ctl gate bot vss} {xbotin 2 0.13 1 a gate bot vss}
         {xmain 4 0.13 1 a gate b vss}
     }
     pmos pmos {
@@ -29,9 +30,10 @@ set capacitors {
 }
 
 # trunks, left to right, with their widths
+# The switch terminals stand apart, b between the supplies, to keep a and b from coupling.
 set trunk_order {
-    vss 1.2 a 0.6 b 0.6 en 0.3 enb 0.3 enb_late 0.3 mid 0.3 ctl 0.3 gate 0.3 bot 0.3 top 0.3
-    vdd 1.2
+    a 0.6 bot 0.3 top 0.3 gate 0.3 ctl 0.3 mid 0.3 en 0.3 enb 0.3 enb_late 0.3
+    vss 1.2 b 0.6 vdd 1.2
 }
 set ports {vdd vss a b en}
 
