@@ -37,8 +37,11 @@ set trunk_order {
 }
 set ports {vdd vss a b en}
 
+# Tracks and trunks stand wider apart than in the OTA, since every control node here is
+# small and its timing sets the boost.
+set track_pitch 0.9
 foreach {band type pieces} $bands { place_band $band $type $pieces }
-set channel_right [place_trunks $trunk_order [expr {$band_right + 2.0}]]
+set channel_right [place_trunks $trunk_order [expr {$band_right + 2.0}] 0.9]
 run_tracks
 place_capacitors $capacitors [expr {$channel_right + 4.0}]
 draw_trunks $ports

@@ -135,13 +135,14 @@ proc place_band {band type pieces {x 1.0}} {
     set previous_well_top [expr {$bottom + $tallest + 0.31}]
 }
 
-# Trunks from x, left to right, given as {net width ...}. Returns the channel's right edge.
-proc place_trunks {order x} {
+# Trunks from x, left to right, given as {net width ...}, gap apart. Returns the channel's
+# right edge.
+proc place_trunks {order x {gap 0.4}} {
     global trunk_x trunk_width
     foreach {net width} $order {
         dict set trunk_x $net [expr {$x + $width / 2.0}]
         dict set trunk_width $net $width
-        set x [expr {$x + $width + 0.4}]
+        set x [expr {$x + $width + $gap}]
     }
     return $x
 }
