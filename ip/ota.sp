@@ -9,8 +9,8 @@ xtail tail vtail vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 $ 36x the bias diode, 
 
 * input pair
 * The bulk sits on the tail node to keep the body effect out of the headroom.
-xinp dp sump tail tail sg13_lv_pmos w=32u l=0.35u ng=8 $ 11 um^2 for offset, W/L for 1 to 1.4 mA/V at 155 uA
-xinn dn sumn tail tail sg13_lv_pmos w=32u l=0.35u ng=8 $ as xinp
+xinp dp sump tail tail sg13_lv_pmos w=64u l=0.35u ng=16 $ 22 um^2 for offset, wide for gm at 125 C, where readout settling is slowest
+xinn dn sumn tail tail sg13_lv_pmos w=64u l=0.35u ng=16 $ as xinp
 
 * pMOS cascodes, each in its own well tied to its source, gates from the booster
 xcasp outp gcpp dp dp sg13_lv_pmos w=96u l=0.5u ng=24 $ boosted, so sized for a low saturation voltage and a light gate for the booster

@@ -98,10 +98,10 @@ set bands {
     }
     pair pmos {
         {xdummy_1 4 0.35 2 tail tail tail tail}
-        {xinp_1 4 0.35 2 dp sump tail tail} {xinn_1 4 0.35 2 dn sumn tail tail}
-        {xinn_2 4 0.35 2 dn sumn tail tail} {xinp_2 4 0.35 2 dp sump tail tail}
-        {xinp_3 4 0.35 2 dp sump tail tail} {xinn_3 4 0.35 2 dn sumn tail tail}
-        {xinn_4 4 0.35 2 dn sumn tail tail} {xinp_4 4 0.35 2 dp sump tail tail}
+        {xinp_1 4 0.35 4 dp sump tail tail} {xinn_1 4 0.35 4 dn sumn tail tail}
+        {xinn_2 4 0.35 4 dn sumn tail tail} {xinp_2 4 0.35 4 dp sump tail tail}
+        {xinp_3 4 0.35 4 dp sump tail tail} {xinn_3 4 0.35 4 dn sumn tail tail}
+        {xinn_4 4 0.35 4 dn sumn tail tail} {xinp_4 4 0.35 4 dp sump tail tail}
         {xdummy_2 4 0.35 2 tail tail tail tail}
     }
     tail pmos {
