@@ -53,14 +53,53 @@ vstepn sumn fbn pwl(0 0
 * output common mode near 0.28 V. The CMFB servo has a gain of 1 from the output common
 * mode, as the sense and refresh capacitors have, so the operating point is the one that
 * the switched CMFB keeps.
+* At 1e8 H the first time steps lost their precision and the transient stopped near t = 0
+* at ss_cold and ff_hot. At 1e5 H the servo current still moves a summing node by well
+* under 1 uV in the run.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
-lservop servop fbp 1e8
-lservon servon fbn 1e8
+lservop servop fbp 1e5
+lservon servon fbn 1e5
 raveragep outp average 1e9
 raveragen outn average 1e9
 ecm servocm vload average vocm 1
-lservocm servocm xloop.xota.cmfb 1e8
+lservocm servocm xloop.xota.cmfb 1e5
+
+* bank plates
+* The open readout switches leave capacitor plates that only leakage sets at DC, and with
+* them ngspice found no operating point at tt. A 1 Gohm resistor across each such switch
+* sets its plate at DC, so each bank starts with the charge that the resonator leaves on
+* it, and moves a plate by a few microvolts at most in a slot.
+rbridge_c1_sum_p xloop.c1_sum_p fbp 1e9
+rbridge_c1_sum_n xloop.c1_sum_n fbn 1e9
+rbridge_c1_in_p xloop.c1_in_p outp 1e9
+rbridge_c1_in_n xloop.c1_in_n outn 1e9
+rbridge_c2_sum_p xloop.c2_sum_p fbp 1e9
+rbridge_c2_sum_n xloop.c2_sum_n fbn 1e9
+rbridge_c2_out_p xloop.c2_out_p outp 1e9
+rbridge_c2_out_n xloop.c2_out_n outn 1e9
+rbridge_capture_sum_p xloop.capture_sum_p xloop.capture_p 1e9
+rbridge_capture_sum_n xloop.capture_sum_n xloop.capture_n 1e9
+rbridge_capture_p xloop.capture_p vsum 1e9
+rbridge_capture_n xloop.capture_n vsum 1e9
+rbridge_capture_out_p xloop.capture_out_p xloop.bus_p 1e9
+rbridge_capture_out_n xloop.capture_out_n xloop.bus_n 1e9
+rbridge_bus_p xloop.bus_p outn 1e9
+rbridge_bus_n xloop.bus_n outp 1e9
+rbridge_next_in_p xloop.next_in_p outp 1e9
+rbridge_next_in_n xloop.next_in_n outn 1e9
+rbridge_next_sum_p xloop.next_sum_p xloop.next_early_p 1e9
+rbridge_next_sum_n xloop.next_sum_n xloop.next_early_n 1e9
+rbridge_next_early_p xloop.next_early_p vsum 1e9
+rbridge_next_early_n xloop.next_early_n vsum 1e9
+rbridge_trim0_p xloop.xtrim_p.node0 xloop.c1_sum_p 1e9
+rbridge_trim1_p xloop.xtrim_p.node1 xloop.c1_sum_p 1e9
+rbridge_trim2_p xloop.xtrim_p.node2 xloop.c1_sum_p 1e9
+rbridge_trim3_p xloop.xtrim_p.node3 xloop.c1_sum_p 1e9
+rbridge_trim0_n xloop.xtrim_n.node0 xloop.c1_sum_n 1e9
+rbridge_trim1_n xloop.xtrim_n.node1 xloop.c1_sum_n 1e9
+rbridge_trim2_n xloop.xtrim_n.node2 xloop.c1_sum_n 1e9
+rbridge_trim3_n xloop.xtrim_n.node3 xloop.c1_sum_n 1e9
 
 * The whole-section decks' bias nodesets are left out. With them the transient stopped
 * on ibias within 2 ps at ss_hot and ff_hot.
