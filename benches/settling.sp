@@ -54,8 +54,8 @@ vstepn sumn fbn pwl(0 0
 * mode, as the sense and refresh capacitors have, so the operating point is the one that
 * the switched CMFB keeps.
 * At 1e8 H the first time steps lost their precision and the transient stopped near t = 0
-* at ss_cold and ff_hot. At 1e5 H the servo current still moves a summing node by well
-* under 1 uV in the run.
+* at ss_cold. At 1e5 H the servo current still moves a summing node by well under 1 uV
+* in the run.
 edmp servop vsum outp outn 5
 edmn servon vsum outn outp 5
 lservop servop fbp 1e5
