@@ -109,7 +109,9 @@ rbridge_trim3_n xloop.xtrim_n.node3 xloop.c1_sum_n 1e9
 
 * At reltol 1e-4 no operating point is found at tt, and at 1e-3 the transient stops.
 * chgtol is that of the whole-section decks, which cross the booster edges with it.
-.option method=gear reltol=2e-4 chgtol=3e-15
+* With the default solver the first time step was cut to below 1e-16 s at every corner,
+* and KLU starts each corner at 1e-13 s.
+.option method=gear reltol=2e-4 chgtol=3e-15 klu
 
 .control
 set num_threads=1

@@ -32,10 +32,10 @@ The input pair is 64 um by 0.35 um in 16 fingers, drawn as four pieces of four f
 
 | Corner | Small step | Large step | settle_error_pct | Worst step | Common mode at slot 3 | CPU time | Operating point |
 |---|---|---|---|---|---|---|---|
-| tt | 28.01 mV | 340.1 mV | 0.0059% | 28 mV down | +0.09 mV | 268 s | source stepping |
-| ss_cold | 27.98 mV | 339.7 mV | 0.0054% | 0.34 V up from the negative level | -0.38 mV | 285 s | source stepping |
-| ss_hot | 27.93 mV | 338.8 mV | 0.119% | 0.34 V down from zero | +0.28 mV | 224 s | dynamic gmin stepping |
-| ff_hot | 28.04 mV | 340.4 mV | 0.035% | 28 mV up | -6.2 mV | 227 s | source stepping |
+| tt | 28.01 mV | 340.1 mV | 0.0058% | 28 mV down | +0.08 mV | 210 s | dynamic gmin stepping |
+| ss_cold | 27.98 mV | 339.7 mV | 0.0054% | 0.34 V up from the negative level | -0.38 mV | 234 s | dynamic gmin stepping |
+| ss_hot | 27.93 mV | 338.8 mV | 0.119% | 0.34 V down from zero | +0.29 mV | 228 s | source stepping |
+| ff_hot | 28.04 mV | 340.4 mV | 0.034% | 28 mV up | -6.2 mV | 215 s | dynamic gmin stepping |
 
 These are signoff runs with the OTA and bias block extracted, against the budget of 0.3%. Fixed.
 
@@ -48,4 +48,6 @@ With every readout switch open at t = 0, the plates of C1, C2, the capture bank,
 
 The servo inductors were 1e8 H. With the plates bridged, the transient stopped within 2e-16 s of t = 0 at ss_cold, on the summing-node servo, in two of three development runs. At such short steps the history term of a 1e8 H inductor swamps the node voltages. At 1e5 H every corner starts cleanly in the signoff runs and in eight development runs with other time steps, and the servo current moves a summing node by well under 1 uV in the run.
 
-The operating point still comes from source stepping at tt, ss_cold and ff_hot and from dynamic gmin stepping at ss_hot. At tt, Newton's method alone converged only from nodesets on every OTA, bias, logic and top-level node at its exact value, and those values differ by corner. The bias nodesets of the whole-section decks did not help. With them the operating point came from source stepping and, before the plates were bridged, the transient stopped within 2 ps on the ibias node at ss_hot and within 0.1 ps at ff_hot.
+With the default solver the first time step after the operating point was cut to below 1e-16 s at every corner, although the operating point matched the one that Newton's method found from exact nodesets to within 0.1 mV. The deck now uses KLU, which starts every corner at 1e-13 s, and the figures moved by under 0.001% against the default solver (0.0059%, 0.0054%, 0.119% and 0.035%, with CPU times of 268, 285, 224 and 227 s).
+
+The operating point still comes from dynamic gmin stepping at tt, ss_cold and ff_hot and from source stepping at ss_hot. At tt, Newton's method alone converged only from nodesets on every OTA, bias, logic and top-level node at its exact value, and those values differ by corner. The bias nodesets of the whole-section decks did not help. With them the operating point came from source stepping and, before the plates were bridged, the transient stopped within 2 ps on the ibias node at ss_hot and within 0.1 ps at ff_hot.
