@@ -69,7 +69,8 @@ lservocm servocm xloop.xota.cmfb 1e5
 * The open readout switches leave capacitor plates that only leakage sets at DC, and with
 * them ngspice found no operating point at tt. A 1 Gohm resistor across each such switch
 * sets its plate at DC, so each bank starts with the charge that the resonator leaves on
-* it, and moves a plate by a few microvolts at most in a slot.
+* it, and moves a plate by a few microvolts at most in a slot. The readout loop bridges
+* its idle trim units itself.
 rbridge_c1_sum_p xloop.c1_sum_p fbp 1e9
 rbridge_c1_sum_n xloop.c1_sum_n fbn 1e9
 rbridge_c1_in_p xloop.c1_in_p outp 1e9
@@ -92,14 +93,6 @@ rbridge_next_sum_p xloop.next_sum_p xloop.next_early_p 1e9
 rbridge_next_sum_n xloop.next_sum_n xloop.next_early_n 1e9
 rbridge_next_early_p xloop.next_early_p vsum 1e9
 rbridge_next_early_n xloop.next_early_n vsum 1e9
-rbridge_trim0_p xloop.xtrim_p.node0 xloop.c1_sum_p 1e9
-rbridge_trim1_p xloop.xtrim_p.node1 xloop.c1_sum_p 1e9
-rbridge_trim2_p xloop.xtrim_p.node2 xloop.c1_sum_p 1e9
-rbridge_trim3_p xloop.xtrim_p.node3 xloop.c1_sum_p 1e9
-rbridge_trim0_n xloop.xtrim_n.node0 xloop.c1_sum_n 1e9
-rbridge_trim1_n xloop.xtrim_n.node1 xloop.c1_sum_n 1e9
-rbridge_trim2_n xloop.xtrim_n.node2 xloop.c1_sum_n 1e9
-rbridge_trim3_n xloop.xtrim_n.node3 xloop.c1_sum_n 1e9
 
 * The whole-section decks' bias nodesets are left out. With them the transient stopped
 * on ibias within 2 ps at ss_hot and ff_hot.

@@ -43,6 +43,19 @@ xc1_n c1_sum_n c1_in_n cap_cmim w=12.355u l=12.355u
 xtrim_p c1_in_p c1_sum_p t0 t1 t2 t3 t4 vss trim_array
 xtrim_n c1_in_n c1_sum_n t0 t1 t2 t3 t4 vss trim_array
 
+* idle trim units
+* A unit whose bit is off floats behind its switch, so only leakage sets it at DC, and the
+* offset deck found no operating point for one mismatch sample. 1 Gohm across each switch
+* sets the node at DC. With the unit capacitors it has a time constant of 6 to 50 us.
+rtrim0_p xtrim_p.node0 c1_sum_p 1e9 noisy=0
+rtrim1_p xtrim_p.node1 c1_sum_p 1e9 noisy=0
+rtrim2_p xtrim_p.node2 c1_sum_p 1e9 noisy=0
+rtrim3_p xtrim_p.node3 c1_sum_p 1e9 noisy=0
+rtrim0_n xtrim_n.node0 c1_sum_n 1e9 noisy=0
+rtrim1_n xtrim_n.node1 c1_sum_n 1e9 noisy=0
+rtrim2_n xtrim_n.node2 c1_sum_n 1e9 noisy=0
+rtrim3_n xtrim_n.node3 c1_sum_n 1e9 noisy=0
+
 * C1 readout
 xread_sum_p c1_sum_p read1 fbp vss sg13_lv_nmos w=5u l=0.13u
 xread_sum_n c1_sum_n read1 fbn vss sg13_lv_nmos w=5u l=0.13u
