@@ -25,17 +25,17 @@ All at ss_hot. Rows marked schematic are development copies of the deck with the
 
 The shorter cascodes quarter the gate that the booster drives, so it no longer leaves a tail on large steps. The faster boosters then had too little margin of their own (booster deck, schematic): 22 degrees in the pMOS booster's common-mode loop and 43 in the nMOS one at tt. A cap_cmim on every booster output brought each loop to 61 degrees or more. The extracted OTA lost 3 to 5 degrees, so the capacitors are now 0.2 pF and 0.34 pF.
 
-Doubling the input pair's width at the same tail current raises gm to 1.31 mA/V at ss_hot (gm/Id of 7.8), and the settling error falls by a factor of three to four. The price is phase margin, because the pair's drain and gate capacitance sit on the non-dominant poles. The light-load margin of the differential loop fell from 68.0 to 70.9 degrees to 61.8 to 64.8 degrees (dmloop, extracted), and the DC gain at ss_hot from 58.4 to 55.5 dB.
+Doubling the input pair's width at the same tail current raises gm to 1.31 mA/V at ss_hot (gm/Id of 7.8), and the settling error falls by a factor of three to four. The price is phase margin, because the pair's drain and gate capacitance sit on the non-dominant poles. The light-load margin of the differential loop fell from 68.0 to 70.9 degrees to 61.8 to 64.8 degrees (dmloop, extracted), and the DC gain at ss_hot from 58.4 to 55.5 dB. The boosters keep 60.8 to 68.9 degrees, the lowest in the pMOS booster's common-mode loop at ff_hot, and the output noise at ff_hot rose to 183.4 uV. Every one of those rows is still met at every corner it is run at.
 
 ## Fix
 The input pair is 64 um by 0.35 um in 16 fingers, drawn as four pieces of four fingers a side. The deck also holds the bank plates at DC (below), so that each bank starts with the charge that the resonator leaves on it.
 
 | Corner | Small step | Large step | settle_error_pct | Worst step | Common mode at slot 3 | CPU time | Operating point |
 |---|---|---|---|---|---|---|---|
-| tt | 28.01 mV | 340.1 mV | 0.0058% | 28 mV down | +0.08 mV | 210 s | dynamic gmin stepping |
-| ss_cold | 27.98 mV | 339.7 mV | 0.0054% | 0.34 V up from the negative level | -0.38 mV | 234 s | dynamic gmin stepping |
-| ss_hot | 27.93 mV | 338.8 mV | 0.119% | 0.34 V down from zero | +0.29 mV | 228 s | source stepping |
-| ff_hot | 28.04 mV | 340.4 mV | 0.034% | 28 mV up | -6.2 mV | 215 s | dynamic gmin stepping |
+| tt | 28.01 mV | 340.1 mV | 0.0058% | 28 mV down | +0.08 mV | 222 s | dynamic gmin stepping |
+| ss_cold | 27.98 mV | 339.7 mV | 0.0054% | 0.34 V up from the negative level | -0.38 mV | 221 s | dynamic gmin stepping |
+| ss_hot | 27.93 mV | 338.8 mV | 0.119% | 0.34 V down from zero | +0.29 mV | 213 s | source stepping |
+| ff_hot | 28.04 mV | 340.4 mV | 0.034% | 28 mV up | -6.2 mV | 218 s | dynamic gmin stepping |
 
 These are signoff runs with the OTA and bias block extracted, against the budget of 0.3%. Fixed.
 
@@ -44,7 +44,7 @@ At reltol 1e-4 ngspice finds no operating point at tt, and at 1e-3 the transient
 
 The deck refreshes the CMFB in its real phases. The readout loop takes the phase decoder's CMFB gates (cross-coupled NOR gates, delay cells and buffers), driven from phie, when it is given refresh=1, so cma is high while phie is high and cmb while it is low. The small-signal decks keep the default refresh=0, which holds the gate input low and leaves the CMFB in its amplifying phase. The CMFB node's servo has a gain of 1 from the output common mode, the gain of the switched-capacitor loop, so the operating point is the one that the refreshed CMFB keeps.
 
-With every readout switch open at t = 0, the plates of C1, C2, the capture bank, the next section's C1 and the idle trim units were set by leakage alone. ngspice then found no operating point at tt and ss_cold and fell back to a transient one, which failed at tt. The first read also shared the plates' leakage charge with the summing nodes, so at ss_hot their common mode sat 38 mV above vsum, the tail had 0.12 V across it instead of 0.15 V, and the output common mode sat 14 to 31 mV below vocm. A 1 Gohm resistor now bridges each of those switches. It sets the plate at DC and moves it by a few microvolts at most in a slot. The output common mode now sits within 6.2 mV of vocm at every corner.
+With every readout switch open at t = 0, the plates of C1, C2, the capture bank, the next section's C1 and the idle trim units were set by leakage alone. ngspice then found no operating point at tt and ss_cold and fell back to a transient one, which failed at tt. The first read also shared the plates' leakage charge with the summing nodes, so at ss_hot their common mode sat 38 mV above vsum, the tail had 0.12 V across it instead of 0.15 V, and the output common mode sat 14 to 31 mV below vocm. A 1 Gohm resistor now bridges each of those switches. It sets the plate at DC and moves it by a few microvolts at most in a slot. The readout loop bridges its idle trim units itself, because the offset deck met the same fault. With the 64 um pair one of its 30 mismatch samples at tt found no operating point, and with the trim units bridged all 30 converge. The output common mode now sits within 6.2 mV of vocm at every corner.
 
 The servo inductors were 1e8 H. With the plates bridged, the transient stopped within 2e-16 s of t = 0 at ss_cold, on the summing-node servo, in two of three development runs. At such short steps the history term of a 1e8 H inductor swamps the node voltages. At 1e5 H every corner starts cleanly in the signoff runs and in eight development runs with other time steps, and the servo current moves a summing node by well under 1 uV in the run.
 
