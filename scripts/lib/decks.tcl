@@ -128,26 +128,32 @@ proc decks::check_log {log} {
         {^\s*Error}
         {could not find a valid modelname}
     } {
-        if {[regexp -line -nocase $pattern $log line]} {
+        if {[regexp -line -nocase "^.*(?:$pattern).*\$" $log line]} {
             error "ngspice: [string trim $line]"
         }
     }
 }
 
-# Run one deck in its own folder; returns the log text
+# Run one deck in its own folder and return what it printed on stdout. ngspice's notes on
+# stderr go to ngspice.err, because at ff_hot a solver note once landed inside a printed figure
+# line when both streams shared one file. Both files are checked for errors.
 proc decks::run {folder deck} {
     file mkdir $folder
     write_file [file join $folder deck.sp] $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
     cd $here
     set log [read_file [file join $folder ngspice.log]]
-    if {[catch {check_log $log} message]} {
-        error "$message, in $folder"
+    set notes [read_file [file join $folder ngspice.err]]
+    foreach text [list $log $notes] {
+        if {[catch {check_log $text} message]} {
+            error "$message, in $folder"
+        }
     }
     if {$status} {
-        error "ngspice failed in $folder: [lindex [split [string trim $log] \n] end]"
+        set last [lindex [split [string trim "$log\n$notes"] \n] end]
+        error "ngspice failed in $folder: $last"
     }
     return $log
 }
