@@ -32,13 +32,10 @@ vbnx src_n burst_n sin(0 {aburst/2} {fburst} {tburst+5/fburst})
 rinp src_p inp 200
 rinn src_n inn 200
 
-* bias starting guess
-* With the bias block extracted, Newton from zero finds no operating point at some corners
-* and ngspice falls back to source stepping or a transient operating point. Guesses at the
-* bias levels let dynamic gmin stepping converge at ss_cold, ss_hot, ff_hot and slow_cold_bcs,
-* but at tt the deck still falls back to a transient operating point.
-.nodeset v(xdut.vtail)=0.55 v(xdut.vcascp)=0.3 v(xdut.vcascn)=0.57 v(xdut.vload)=0.42
-.nodeset v(xdut.vocm)=0.47 v(xdut.vsum)=0.45 v(xdut.vkp)=0.65 v(xdut.vkn)=0.27
+* The deck sets no nodesets. From zero, dynamic gmin stepping converges at the four corners,
+* at the other temperature extremes of the drift runs and at slow_cold_bcs, whereas the
+* bias-level guesses once carried here sent tt to a transient operating point that took 50 s
+* (doc/failures/ci-cpu-time-extracted-ota.md).
 
 xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
 + lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec curlew_if
@@ -53,7 +50,8 @@ save v(phie) v(outp) v(outn) v(inp) v(inn)
 * The ring-down window is 0.75 to 1.35 us, 17 samples. On the records of the ringdown and
 * drift decks in the clean-clone CI run of commit b086bb5, cutting the window from 1.65 us
 * to 1.35 us moved Q by 0.05% at most (doc/failures/ci-cpu-time-extracted-ota.md).
-tran 0.5n 1.4u 0 2n
+* The record ends with the window, since its last phie fall is at 1.329 us.
+tran 0.5n 1.35u 0 2n
 wrdata wave.txt v(phie) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end
