@@ -5,6 +5,7 @@ comparator trip ratio, V2 one slot after V1
 * follows V1 in the next slot, so a run is 113 ns and a mismatch sample stays short.
 .param ratio=0.5 vdiff1=0.34 vcm=0.55 tr=1n
 .param slot1=1 slot2=2 tlogic=0.3n
+.csparam ts={ts} tr={tr} vcm={vcm} vdiff1={vdiff1} slot1={slot1} slot2={slot2}
 .param tsv1={slot1*ts - tearly + tlogic} tsv2={slot2*ts - tearly + tlogic}
 .param tend={(slot2+1)*ts + 8n}
 
@@ -52,13 +53,25 @@ save v(vdd) v(dec) v(tread)
 * bisection of V2/V1 over 0.490 to 0.524, four runs, to within 0.0011
 * The window is wider than the accepted band on both sides, so a comparator that trips
 * outside it ends 0.0011 inside an edge of the window and still reads outside the band.
+* Each run sets V2 by altering the two input sources in place. alterparam needs a reset,
+* which parses the deck again and cost 14% of the bench for the same decisions.
 set lo = 0.490
 set hi = 0.524
+let t1 = slot1*ts
+let t1r = t1 + tr
+let t2 = slot2*ts
+let t2r = t2 + tr
+let t3 = (slot2+1)*ts
+let t3r = t3 + tr
+let vp1 = vcm + vdiff1/2
+let vn1 = vcm - vdiff1/2
 repeat 4
   let mid = ($lo + $hi)/2
   set ratio = "$&mid"
-  alterparam ratio = $ratio
-  reset
+  let vp2 = vcm + mid*vdiff1/2
+  let vn2 = vcm - mid*vdiff1/2
+  alter @vvip[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vp1 $&t2 $&vp1 $&t2r $&vp2 $&t3 $&vp2 $&t3r $&vcm ]
+  alter @vvin[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vn1 $&t2 $&vn1 $&t2r $&vn2 $&t3 $&vn2 $&t3r $&vcm ]
   run
 
   let tread = v(tread)[0]
