@@ -36,16 +36,17 @@ set wr_singlescale
 set wr_vecnames
 save v(phie) v(outp) v(outn) v(inp) v(inn) v(done) v(rst_n) v(lg_t0) v(lg_t1) v(lg_t2) v(lg_t3) v(lg_t4)
 + v(lg_sv1) v(lg_sv2) v(xdut.sump) v(xdut.sumn)
-tran 0.5n 4.6u 0 2n
+* The record ends just after 4.518 us, the last phie fall of the ring-down window.
+tran 0.5n 4.53u 0 2n
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_release when v(rst_n)=0.6 rise=1
 let cal_cycles = (t_done - t_release) / ts
 print cal_cycles
-meas tran trim0 find v(lg_t0) at=4.55u
-meas tran trim1 find v(lg_t1) at=4.55u
-meas tran trim2 find v(lg_t2) at=4.55u
-meas tran trim3 find v(lg_t3) at=4.55u
-meas tran trim4 find v(lg_t4) at=4.55u
+meas tran trim0 find v(lg_t0) at=4.52u
+meas tran trim1 find v(lg_t1) at=4.52u
+meas tran trim2 find v(lg_t2) at=4.52u
+meas tran trim3 find v(lg_t3) at=4.52u
+meas tran trim4 find v(lg_t4) at=4.52u
 let code = (trim0 gt 0.6) + 2 * (trim1 gt 0.6) + 4 * (trim2 gt 0.6) + 8 * (trim3 gt 0.6) + 16 * (trim4 gt 0.6)
 print code
 

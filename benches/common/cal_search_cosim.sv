@@ -19,4 +19,18 @@ module cal_search_cosim (
         .done   (dout[0])
     );
 
+    // The code goes to a file one phie fall after done rises, once trim is settled, so that
+    // the start-up command can begin its drift ring-down before the search deck ends.
+    logic reported = 1'b0;
+
+    always @(negedge din[2]) begin
+        if (dout[0] && !reported) begin : report
+            integer file;
+            reported = 1'b1;
+            file = $fopen("search_code.txt", "w");
+            $fdisplay(file, "%0d", dout[5:1]);
+            $fclose(file);
+        end
+    end
+
 endmodule

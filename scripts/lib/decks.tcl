@@ -142,8 +142,14 @@ proc decks::run {folder deck} {
     write_file [file join $folder deck.sp] $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err}]
     cd $here
+    return [result $folder $status]
+}
+
+# What a finished run printed on stdout, once both its files are clear of errors and its
+# exit status is 0
+proc decks::result {folder status} {
     set log [read_file [file join $folder ngspice.log]]
     set notes [read_file [file join $folder ngspice.err]]
     foreach text [list $log $notes] {
@@ -156,4 +162,40 @@ proc decks::run {folder deck} {
         error "ngspice failed in $folder: $last"
     }
     return $log
+}
+
+# Start one deck in its own folder in the background, with the same files as decks::run.
+# Once ngspice ends, the global variable status_variable is set to its exit status, so the
+# caller waits with vwait and then reads the run with decks::result.
+proc decks::start {folder deck status_variable} {
+    file mkdir $folder
+    write_file [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    set channel [open "|ngspice -b deck.sp 2> ngspice.err" r]
+    cd $here
+    set log [open [file join $folder ngspice.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list decks::copy_output $channel $log $status_variable]
+    return $channel
+}
+
+proc decks::copy_output {channel log status_variable} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    close $log
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set ::$status_variable $status
+}
+
+# Kill a started run; its status variable is still set once the pipe closes
+proc decks::stop {channel} {
+    foreach process [pid $channel] {
+        catch {exec kill $process}
+    }
 }
