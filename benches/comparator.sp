@@ -4,6 +4,7 @@ comparator trip ratio and hold droop
 * V1 in slot 1, V2 sixteen slots later, search outputs 0.3 ns after each phie fall
 .param ratio=0.5 vdiff1=0.34 vcm=0.55 tr=1n
 .param slot1=1 slot2=17 tlogic=0.3n
+.csparam ts={ts} tr={tr} vcm={vcm} vdiff1={vdiff1} slot1={slot1} slot2={slot2}
 .param tsv1={slot1*ts - tearly + tlogic} tsv2={slot2*ts - tearly + tlogic}
 .param thold={(slot1+1)*ts - tearly + 2n} trelease={slot2*ts + tgap/2} tend={(slot2+1)*ts + 8n}
 
@@ -54,13 +55,25 @@ set num_threads=1
 save v(vdd) v(dec) v(xdut.xp) v(xdut.xn) v(tread) v(thold) v(trelease)
 
 * bisection of V2/V1, eight runs
+* Each run sets V2 by altering the two input sources in place, since alterparam needs a
+* reset, which parses the deck again.
 set lo = 0.45
 set hi = 0.57
+let t1 = slot1*ts
+let t1r = t1 + tr
+let t2 = slot2*ts
+let t2r = t2 + tr
+let t3 = (slot2+1)*ts
+let t3r = t3 + tr
+let vp1 = vcm + vdiff1/2
+let vn1 = vcm - vdiff1/2
 repeat 8
   let mid = ($lo + $hi)/2
   set ratio = "$&mid"
-  alterparam ratio = $ratio
-  reset
+  let vp2 = vcm + mid*vdiff1/2
+  let vn2 = vcm - mid*vdiff1/2
+  alter @vvip[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vp1 $&t2 $&vp1 $&t2r $&vp2 $&t3 $&vp2 $&t3r $&vcm ]
+  alter @vvin[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vn1 $&t2 $&vn1 $&t2r $&vn2 $&t3 $&vn2 $&t3r $&vcm ]
   run
 
   let tread = v(tread)[0]
