@@ -18,3 +18,15 @@ With the default solver the whole deck ran through at slow_cold_bcs with q 27.53
 
 ## Fix
 The ring-down decks (benches/ringdown.sp and the model's block ring-down) now carry nodesets at the bias block's levels (vtail, vcascp, vcascn, vload, vocm, vsum and the kick taps). From that guess KLU's dynamic gmin stepping converges, with the OTA and the bias block both extracted, at tt, ss_cold, ss_hot, ff_hot and slow_cold_bcs. Without the nodesets the same operating points needed source stepping at ff_hot, and with the bias block extracted the block ring-down at ss_cold fell back to a transient operating point. The ring-down at slow_cold_bcs (`signoff sim review/crossings.toml ringdown --corner slow_cold_bcs`, commit d62d041 with the bias nodesets) ran through with KLU and read q 27.50 and f0 10.698 MHz. The first fix, an .ic at the outputs and summing nodes, sent the tt operating point to a transient one once the bias block was extracted, so it was dropped.
+
+## Nodesets dropped again
+In CI 9 the ring-down deck at tt fell back to a transient operating point with the new OTA and comparator (pending row ringdown_operating_point), which took 55 s of the run. The guesses had been taken near the ss_cold levels, and at tt the bias block sits well away from them (vtail 0.666 V against 0.55 V, vcascp 0.415 V against 0.3 V). We ran copies of the deck that stop after the operating point, one ngspice run each, on commit 1a63c19:
+
+| Nodesets | tt | ss_cold | ss_hot | ff_hot | 125 C at tt | -40 C at ff | slow_cold_bcs |
+|---|---|---|---|---|---|---|---|
+| as committed (near ss_cold) | transient, 55 s | gmin, 10 s | | | | | |
+| at the tt levels | gmin, 9 s | fails | gmin | gmin | gmin | gmin | |
+| halfway between | gmin | fails | gmin | gmin | gmin | gmin | |
+| none | gmin, 9 s | gmin, 12 s | gmin, 17 s | gmin, 14 s | gmin, 15 s | gmin, 12 s | gmin, 10 s |
+
+"gmin" is dynamic gmin stepping, which converged with no further fallback. Without nodesets it converges at every corner and at the other temperature extremes of the drift ring-downs, so the deck no longer carries any. The first `signoff sim` run at tt read q 27.6083 and f0 10.69788 MHz against 27.6111 and 10.69790 MHz from the transient operating point (doc/failures/ci-cpu-time-extracted-ota.md).
