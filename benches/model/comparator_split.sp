@@ -6,6 +6,7 @@ model parameters: comparator trip ratio at two V1 levels, split into divider rat
 * droop over the long hold, 0.21 mV at ff_hot in benches/comparator.sp, is 0.1% of D V1.
 .param ratio=0.5 vdiff1=0.34 vcm=0.55 tr=1n
 .param slot1=1 slot2=2 tlogic=0.3n
+.csparam ts={ts} tr={tr} vcm={vcm} slot1={slot1} slot2={slot2}
 .param tsv1={slot1*ts - tearly + tlogic} tsv2={slot2*ts - tearly + tlogic}
 .param tend={(slot2+1)*ts + 8n}
 
@@ -53,19 +54,30 @@ save v(vdd) v(dec) v(tread)
 * Bisection of V2/V1, seven runs at each V1. The second window is centred on the first result,
 * since the two differ by the offset alone. A result at a window edge is undecided and is
 * printed as such, so that the parameter script refuses it.
+* Each run sets V1 and V2 by altering the two input sources in place, since alterparam
+* needs a reset, which parses the deck again.
 set levels = ( 0.34 0.17 )
 set lo = 0.440
 set hi = 0.580
 let level = 0
+let t1 = slot1*ts
+let t1r = t1 + tr
+let t2 = slot2*ts
+let t2r = t2 + tr
+let t3 = (slot2+1)*ts
+let t3r = t3 + tr
 foreach vdiff $levels
-  alterparam vdiff1 = $vdiff
+  let vp1 = vcm + $vdiff/2
+  let vn1 = vcm - $vdiff/2
   set first_lo = "$lo"
   set first_hi = "$hi"
   repeat 7
     let mid = ($lo + $hi)/2
     set ratio = "$&mid"
-    alterparam ratio = $ratio
-    reset
+    let vp2 = vcm + mid*$vdiff/2
+    let vn2 = vcm - mid*$vdiff/2
+    alter @vvip[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vp1 $&t2 $&vp1 $&t2r $&vp2 $&t3 $&vp2 $&t3r $&vcm ]
+    alter @vvin[pwl] = [ 0 $&vcm $&t1 $&vcm $&t1r $&vn1 $&t2 $&vn1 $&t2r $&vn2 $&t3 $&vn2 $&t3r $&vcm ]
     run
     let tread = v(tread)[0]
     meas tran dec_end find v(dec) at=$&tread
