@@ -100,9 +100,9 @@ proc main {argv} {
     # search
     set search_deck [decks::read_file [file join $root $option(search)]]
     set search [file join $folder search]
-    set channel [decks::start $search [decks::assemble \
+    decks::start $search [decks::assemble \
         [lindex [split $search_deck \n] 0] $header_path $netlist_path \
-        [decks::bench_body $search_deck $root]] search_status]
+        [decks::bench_body $search_deck $root]] search_status
     if {$option(ringdown) ne ""} {
         watch_code [file join $search $::code_file]
     }
@@ -147,6 +147,9 @@ proc main {argv} {
 }
 
 if {[catch {main $argv} message]} {
+    if {[info exists ::drift(channel)] && ![info exists ::drift_status]} {
+        decks::stop $::drift(channel)
+    }
     puts stderr "startup: $message"
     exit 1
 }

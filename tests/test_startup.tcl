@@ -155,12 +155,12 @@ decks::write_file [file join $runs ringdown.sp] [join [list "ring-down stand-in"
     "* copy: $runs/drift_wave.txt wave.txt"] \n]
 
 # A search deck that reports early_code through the logic's file, sleeps, and prints code
-proc search_deck {name early_code code {status 0}} {
+proc search_deck {name early_code code {status 0} {wave search_wave.txt}} {
     set lines [list "search stand-in" "* sleep: 200"]
     if {$early_code ne ""} {
         lappend lines "* write: search_code.txt $early_code"
     }
-    lappend lines "* sleep: 2500" "* copy: $::runs/search_wave.txt wave.txt" \
+    lappend lines "* sleep: 2500" "* copy: [file join $::runs $wave] wave.txt" \
         "* stdout: cal_cycles = 107.06" "* stdout: code = $code" "* exit: $status"
     decks::write_file [file join $::runs $name.sp] [join $lines \n]
 }
@@ -241,6 +241,20 @@ check::run failed_search_fails {
     }
     if {[regexp -line {^q_drift = } $output]} {
         error "a failed search still printed a drift Q"
+    }
+}
+
+check::run failed_measurement_stops_drift {
+    file copy -force [file join $::here cases measurements garbled.txt] [file join $::runs garbled_wave.txt]
+    search_deck garbled_wave 12 12 0 garbled_wave.txt
+    lassign [run_startup garbled_wave] status output seconds codes
+    if {!$status} {
+        error "a garbled search record passed: $output"
+    }
+    # the drift stand-in would copy its record 2 s after it started
+    after 2500
+    if {[file exists [file join $::runs garbled_wave drift wave.txt]]} {
+        error "the drift ring-down ran on after the start-up command failed"
     }
 }
 
