@@ -54,7 +54,7 @@ save v(vdd) v(dec) v(tread)
 * The window is wider than the accepted band on both sides, so a comparator that trips
 * outside it ends 0.0011 inside an edge of the window and still reads outside the band.
 * Each run sets V2 by altering the two input sources in place. alterparam needs a reset,
-* which parses the deck again and cost 14% of the bench for the same decisions.
+* which parses the deck again and cost about 14% of the bench for the same decisions.
 set lo = 0.490
 set hi = 0.524
 let t1 = slot1*ts

@@ -34,7 +34,7 @@ rinn src_n inn 200
 
 * The deck sets no nodesets. From zero, dynamic gmin stepping converges at the four corners,
 * at the other temperature extremes of the drift runs and at slow_cold_bcs, whereas the
-* bias-level guesses once carried here sent tt to a transient operating point that took 50 s
+* bias-level guesses once carried here sent tt to a transient operating point that took 55 s
 * (doc/failures/ci-cpu-time-extracted-ota.md).
 
 xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
