@@ -128,26 +128,74 @@ proc decks::check_log {log} {
         {^\s*Error}
         {could not find a valid modelname}
     } {
-        if {[regexp -line -nocase $pattern $log line]} {
+        if {[regexp -line -nocase "^.*(?:$pattern).*\$" $log line]} {
             error "ngspice: [string trim $line]"
         }
     }
 }
 
-# Run one deck in its own folder; returns the log text
+# Run one deck in its own folder and return what it printed on stdout. ngspice's notes on
+# stderr go to ngspice.err, because at ff_hot a solver note once landed inside a printed figure
+# line when both streams shared one file. Both files are checked for errors.
 proc decks::run {folder deck} {
     file mkdir $folder
     write_file [file join $folder deck.sp] $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err}]
     cd $here
+    return [result $folder $status]
+}
+
+# What a finished run printed on stdout, once both its files are clear of errors and its
+# exit status is 0
+proc decks::result {folder status} {
     set log [read_file [file join $folder ngspice.log]]
-    if {[catch {check_log $log} message]} {
-        error "$message, in $folder"
+    set notes [read_file [file join $folder ngspice.err]]
+    foreach text [list $log $notes] {
+        if {[catch {check_log $text} message]} {
+            error "$message, in $folder"
+        }
     }
     if {$status} {
-        error "ngspice failed in $folder: [lindex [split [string trim $log] \n] end]"
+        set last [lindex [split [string trim "$log\n$notes"] \n] end]
+        error "ngspice failed in $folder: $last"
     }
     return $log
+}
+
+# Start one deck in its own folder in the background, with the same files as decks::run.
+# Once ngspice ends, the global variable status_variable is set to its exit status, so the
+# caller waits with vwait and then reads the run with decks::result.
+proc decks::start {folder deck status_variable} {
+    file mkdir $folder
+    write_file [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    set channel [open "|ngspice -b deck.sp 2> ngspice.err" r]
+    cd $here
+    set log [open [file join $folder ngspice.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list decks::copy_output $channel $log $status_variable]
+    return $channel
+}
+
+proc decks::copy_output {channel log status_variable} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    close $log
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set ::$status_variable $status
+}
+
+# Kill a started run; its status variable is still set once the pipe closes
+proc decks::stop {channel} {
+    foreach process [pid $channel] {
+        catch {exec kill $process}
+    }
 }
