@@ -204,8 +204,9 @@ is a repair, with the run that covers it.
    * - 17
      - serious
      - The trim runs once, at power-up, and nothing measured Q after the temperature moves.
-     - The startup bench is a command that runs the search and then the ring-down at the
-       other temperature extreme with the code found (scripts/startup.tcl).
+     - The startup bench is a command that runs the search and, once the logic reports its
+       code, the ring-down at the other temperature extreme with that code, beside the rest
+       of the search deck (scripts/startup.tcl).
      - Project row ``q_drift`` at every corner. Four-corner startup run of the merge of
        commits 9b1bd2c and 042632c: 27.33 at 125 C after tt, 27.05 at 125 C after ss_cold,
        28.76 at -40 C after ff_hot. After ss_hot the ring-down at -40 C stopped on a clock
