@@ -32,10 +32,13 @@ vbnx src_n burst_n sin(0 {aburst/2} {fburst} {tburst+5/fburst})
 rinp src_p inp 200
 rinn src_n inn 200
 
-* The deck sets no nodesets. From zero, dynamic gmin stepping converges at the four corners,
-* at the other temperature extremes of the drift runs and at slow_cold_bcs, whereas the
-* bias-level guesses once carried here sent tt to a transient operating point that took 55 s
-* (doc/failures/ci-cpu-time-extracted-ota.md).
+* bias starting guess
+* From zero, gmin and source stepping fail at ss_cold and at -40 C after ss_hot, and the
+* transient operating point stops on a floating divider plate of the comparator. With these
+* guesses dynamic gmin stepping converges at every corner and drift temperature
+* (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
+.nodeset v(xdut.vtail)=0.55 v(xdut.vcascp)=0.3 v(xdut.vcascn)=0.57 v(xdut.vload)=0.42
+.nodeset v(xdut.vocm)=0.47 v(xdut.vsum)=0.45 v(xdut.vkp)=0.65 v(xdut.vkn)=0.27
 
 xdut vdd 0 inp inn outp outn phi1 phi2 phi3 phie ibias lg_idle lg_idle lg_idle lg_idle lg_idle
 + lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec curlew_if

@@ -78,8 +78,11 @@ The ring-down moves by 0.05% and runs 10% faster, but the loop bandwidths move b
 
 ### What was not cut
 - The model bench repeats the ringdown bench's transistor ring-down at code 16, about 3 minutes a corner now. Benches share no results, so the model bench cannot take q from the ringdown bench. The repeat goes only if q_model_agreement reads a bench that runs both the ring-down deck and the model.
-- The comparator bench, 4.0 minutes a corner, is judged by no row. `make review` runs it from signoff/curlew_if.toml and `make crossings` through review/crossings.toml, which includes that file, so it stays until a review configuration of its own holds it. That would take 16 CPU-minutes off the section run.
+- The comparator bench, 4.0 minutes a corner, is judged by no row, and signoff does not run it in the section's run (its report says so), so it costs CI nothing. `make review` and `make crossings` run it.
 - The power-up deck keeps its 2.5 us record. At ff_hot the section settles 0.87 us after the ramp and then needs its 0.5 us hold, which ends at 2.37 us.
 - The gain deck keeps its 4.6 us record. Its fit reads the phie falls up to 4.588 us, and the supply current is averaged from 4.0 to 4.6 us.
 - The image and calibration benches rerun every block deck in every sample, because each deck holds parts that the sample's mismatch moves (the C1 and C2 capacitors, the OTA, the bias block and the comparator).
 - No transient tolerance or maximum step was changed.
+
+## CI 10
+The clean-clone CI run of commit 71a575c (CI 10), with the cuts above, the OTA's wider input pair and the settling deck's sturdier start, took 31.4 minutes on 8 cores and 218.2 CPU-minutes of user time for the whole CI, against 57.8 minutes in CI 9. The longest benches were startup (13.7 to 14.6 minutes a corner), gain (13.1 minutes at tt), model (8.4 to 9.0 minutes a corner) and powerup (5.2 to 5.7 minutes a corner), each from its folder's first to its last file. Every bench stayed under 15 minutes. The ring-down deck at ss_cold found no operating point in that run, so its ring-down and the model bench at that corner stopped early, and the CPU time is a few minutes short of a full run. The CPU time is still over its 150 CPU-minutes. The start-up bench's search deck, about 63 CPU-minutes over the four corners, is the largest share, and it simulates only the 4.5 us that the search and its ring-down need.

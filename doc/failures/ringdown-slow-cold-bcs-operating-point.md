@@ -30,3 +30,15 @@ In CI 9 the ring-down deck at tt fell back to a transient operating point with t
 | none | gmin, 9 s | gmin, 12 s | gmin, 17 s | gmin, 14 s | gmin, 15 s | gmin, 12 s | gmin, 10 s |
 
 "gmin" is dynamic gmin stepping, which converged with no further fallback. Without nodesets it converges at every corner and at the other temperature extremes of the drift ring-downs, so the deck no longer carries any. The first `signoff sim` run at tt read q 27.6083 and f0 10.69788 MHz against 27.6111 and 10.69790 MHz from the transient operating point (doc/failures/ci-cpu-time-extracted-ota.md).
+
+## Nodesets back, with the wider input pair
+In the clean-clone CI run of commit 71a575c (CI 10), the first with the OTA's 64 um input pair, the ring-down deck without nodesets found no operating point at ss_cold: dynamic and true gmin stepping and source stepping failed, and the transient operating point stopped with a singular matrix on the comparator's floating divider plate (xcomparator.ban). The ringdown and model benches gave no figure there. We ran copies of that run's ss_cold, tt, ss_hot and ff_hot decks that stop after the operating point, also at the drift runs' temperatures (125 C after tt and ss_cold, -40 C after ss_hot and ff_hot), one ngspice run each:
+
+| Nodesets | tt | ss_cold | ss_hot | ff_hot | tt at 125 C | ss_cold at 125 C | ss_hot at -40 C | ff_hot at -40 C |
+|---|---|---|---|---|---|---|---|---|
+| none | gmin | fails | gmin | gmin | gmin | gmin | fails | gmin |
+| the rppd string's levels only | gmin | fails | gmin | gmin | gmin | gmin | fails | gmin |
+| the OTA's bias levels only | gmin | gmin | gmin | gmin | gmin | gmin | gmin | gmin |
+| both, as before CI 10 | gmin | gmin | gmin | gmin | gmin | gmin | gmin | gmin |
+
+The OTA's bias levels alone left slow_cold_bcs to the transient operating point and slow_hot_bcs to source stepping. With both sets, the crossings run of commit afcb281 converged by dynamic gmin stepping at four crossings and by source stepping at slow_hot_bcs. The deck carries both sets again. With the 32 um pair the same guesses had sent tt to a transient operating point, so this start depends on the OTA's sizes and must be checked whenever they change.
