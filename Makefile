@@ -9,7 +9,7 @@ all: rtl test
 rtl:
 	tclsh scripts/build_rtl.tcl
 
-# the drawn OTA and bias block, build/layout/ota.gds and bias.gds
+# the drawn blocks, build/layout/NAME.gds
 layout:
 	tclsh scripts/layout.tcl
 

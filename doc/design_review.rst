@@ -84,8 +84,10 @@ Findings of the first review
      - startup (search and its ring-down) and gain (search and tone, tt only) are separate.
      - bench times in the README. In the clean-clone CI run of commit 854f14c the search of
        startup took 13.7 to 14.7 min and its drift ring-down 3.5 to 3.9 more, gain 18.8 min
-       and powerup 4.6 to 5.0 min, with up to eight runs on 8 cores. gain misses the
-       15-minute limit and powerup its 3-minute aim (``bench_time`` in signoff/pending).
+       and powerup 4.6 to 5.0 min, with up to eight runs on 8 cores. In CI 11 (commit
+       d55de58) the drift ring-down runs beside the search, and every bench stayed within
+       15 minutes: startup 13.6 to 14.6 min, gain 13.5 min and powerup 5.1 to 5.6 min, over
+       powerup's 3-minute aim.
    * - 9
      - serious
      - The Q budget left out the OTA offset and the noise on V1 and V2.
@@ -314,7 +316,7 @@ clean-clone CI run, with short runs at ss_hot and tt.
        leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). The offset
        stays untrimmed.
      - ``comparator_trip`` at every corner and ``comparator_trip_mismatch`` on 30 samples
-       at tt. comparator_trip at commit c500e66: 0.5081 at all four corners; 30 samples at
+       at tt. comparator_trip in CI 11: 0.5081 at all four corners; 30 samples at
        tt: 0.4996 to 0.5102, none outside. ``make mismatch`` on 8 samples of the whole
        section is in the README.
    * - 26
@@ -329,17 +331,22 @@ clean-clone CI run, with short runs at ss_hot and tt.
        the resonator, OTA, bias block, decoder and track-and-hold, at the search's amplitude
        and at a small one, and takes the rise of the loss with amplitude as its cubic
        (doc/failures/model-settling-tail-hot.md). Nothing is fitted to the ringdown bench.
+       The main loop's own settling still missed at 125 C, so the input pair is now 64 um,
+       which raises gm at ss_hot by about 30%.
      - Project row ``ota_settling`` on the settling bench at every corner; ``gain_model`` and
-       ``q_model_agreement`` at every corner. Model bench at commit 12bb2bf: q_error 0.02%,
-       0.04%, 0.02% and 0.06% at tt, ss_cold, ss_hot and ff_hot, gain -0.14, -0.13, -0.51
-       and -0.27 dB.
+       ``q_model_agreement`` at every corner. CI 11 (commit d55de58, extracted): settling
+       0.006%, 0.005%, 0.119% and 0.034% at tt, ss_cold, ss_hot and ff_hot; q_error 0.06%,
+       0.06%, 0.18% and 0.00%; model gain -0.15, -0.12, -0.37 and -0.26 dB.
    * - 27
      - serious
      - The drawn OTA's margin row was held to the schematic because the bias block in its
        bench had no layout, and its pending reason blamed signoff.
      - The reason was reworded at once. The bias block is drawn in layout/bias.tcl with its
        sinks interdigitated round the reference, and both configurations list its layout.
+       The loop deck then also held the readout's trim array and bootstrapped switches
+       (finding 28), so those are drawn too (layout/trim_array.tcl, layout/boot_switch.tcl).
      - The ota configuration's ``pm_differential`` row, extracted with no schematic item.
+       CI 11: SIGNOFF PASS, 63.3, 64.2, 65.5 and 62.6 deg at tt, ss_cold, ss_hot and ff_hot.
    * - 28
      - minor
      - dmloop and cmloop tied the feedback capacitors straight to the outputs and summing
@@ -347,20 +354,20 @@ clean-clone CI run, with short runs at ss_hot and tt.
      - benches/common/readout.sp holds the readout loop with the resonator's real switches
        at both loads, and dmloop, cmloop, ota_offset, noise and the settling deck include it.
      - ``pm_differential`` and ``pm_common_mode`` at every corner. dmloop at commit
-       d48395d, extracted: 68.8 deg at tt and 68.0 deg at ff_hot.
+       d48395d, extracted: 68.8 deg at tt and 68.0 deg at ff_hot. With the 64 um input pair
+       (CI 11): 62.3 to 64.8 deg, and cmloop 79.8 to 90.5 deg.
    * - 29
      - minor
      - The Q budget gave the split between the two modes as 0.7%, against 1.9% at ss_hot,
        and the ring-down deck's operating point needed ngspice's fallbacks.
-     - The split is stated from the model bench's q and q_fs8 once the settling repair is
-       in (the README's results). The ring-down decks guess the bias levels with nodesets,
-       so dynamic gmin stepping converges at every corner with the bias block extracted.
-     - ringdown at every corner. Operating points of the ring-down deck with the OTA and
-       bias extracted, commit d696606: converged by dynamic gmin stepping at tt, ss_cold,
-       ss_hot, ff_hot and slow_cold_bcs. In CI 9 (commit dc42620, new OTA and comparator)
-       tt fell back to a transient operating point again, so this part stays open
-       (signoff/pending, ringdown_operating_point). The split in CI 9 is 1.0% at tt and
-       1.7% at ss_hot.
+     - The split is stated from the ringdown bench's q and q_fs8 (the README's results and
+       Q budget). The ring-down deck guesses the bias levels with nodesets, so dynamic gmin
+       stepping converges at every corner with the bias block extracted
+       (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
+     - ringdown at every corner. CI 11 (commit d55de58): dynamic gmin stepping converged at
+       all four corners with no fallback, and the split reads 1.9%, 1.6%, 1.7% and 1.2% at
+       tt, ss_cold, ss_hot and ff_hot, over the plan's 1.1%. Without the nodesets, CI 10
+       found no operating point at ss_cold.
    * - 30
      - serious
      - The OTA's two cascode boosters are feedback amplifiers of their own, and no bench
@@ -368,8 +375,8 @@ clean-clone CI run, with short runs at ss_hot and tt.
      - scripts/booster_loops.tcl breaks each booster's inputs in the netlist that signoff
        supplies. The faster boosters had 22 degrees in the pMOS booster's common-mode loop,
        so each booster output carries a cap_cmim (0.2 pF nMOS side, 0.34 pF pMOS side).
-     - Project row ``booster_margin``, at least 60 deg at every corner. booster at commit
-       d48395d, extracted: 63.2, 62.9, 69.7 and 61.2 deg at tt, ss_cold, ss_hot and ff_hot.
+     - Project row ``booster_margin``, at least 60 deg at every corner. CI 11 (commit
+       d55de58, extracted): 62.5, 62.9, 68.9 and 60.8 deg at tt, ss_cold, ss_hot and ff_hot.
 
 Review of the preamplified comparator
 -------------------------------------

@@ -19,78 +19,88 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-"Model fix run" is `signoff sim signoff/curlew_if.toml model --corner ff_hot` on commit a72bf1b, which mended the OTA transfer deck's printed offset after CI 9 lost it at ff_hot; the OTA transfer deck is the only change from CI 9. "CI 9" is the clean-clone `.ci/run` of commit dc42620 with an empty HOME on 8 cores. Every bench with the OTA or the bias block in it simulates both from their extracted layouts (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip, comparator and switch_ron hold neither and are schematic. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
+"CI 11" is the clean-clone `.ci/run` of commit d55de58 with an empty HOME on 8 cores, the run that every figure below comes from. Every bench with the OTA or the bias block in it simulates both from their extracted layouts (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip, switch_ron and trim hold neither and are schematic. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench, run |
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, CI 9 |
-| q_trimmed, 25.2 to 30.8 | 28.09 | 27.65 | 27.62 | 28.13 | startup, CI 9 |
-| trimmed code, printed | 15 | 16 | 14 | 14 | startup, CI 9 |
-| q_drift, 25.2 to 30.8 (project row) | 27.63 at 125 C | 26.78 at 125 C | 28.64 at -40 C | 28.71 at -40 C | startup, CI 9 |
-| q_untrimmed at code 16, 25.2 to 30.8 | 27.61 | 27.65 | 26.78 | 27.21 | ringdown, CI 9 |
-| q_fs8 at code 16, printed | 9.296 | 9.318 | 9.076 | 9.158 | ringdown, CI 9 |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.694 | 10.697 | ringdown, CI 9 |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.13 | | | | gain, CI 9 |
-| power_tt, at most 5 mW | 1.45 | | | | gain, CI 9 |
-| pm_differential, at least 60 deg, lower of both loads | 68.8 | 70.1 | 70.9 | 68.0 | dmloop, CI 9 |
-| pm_common_mode, at least 60 deg, lower of both loads | 93.8 | 85.7 | 101.2 | 112.4 | cmloop, CI 9 |
-| ota_dc_gain, at least 50 dB (project row) | 70.1 | 72.5 | 58.4 | 60.7 | dmloop, CI 9 |
-| booster_margin, at least 60 deg (project row) | 63.3 | 63.1 | 69.9 | 61.3 | booster, CI 9 |
-| ota_settling, at most 0.3% (project row) | no figure (no operating point) | no figure (no operating point) | 0.38 (unmet) | no figure (time-out) | settling, CI 9 |
-| powerup, at most 2 us | 0.49 | 0.45 | 0.45 | 0.73 | powerup, CI 9 |
-| noise, at most 200 uVrms (an estimate) | 131.6 | | 159.0 | 171.8 | noise, CI 9 |
-| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, CI 9, schematic |
-| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, CI 9, schematic |
-| ota_offset, within 6 mV at 3 sigma (project row) | -4.05 to 4.48 mV | | | | ota_offset, CI 9 |
-| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, CI 9, schematic |
-| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, CI 9, schematic |
-| V1 of the search, budget 0.34 V, printed | 0.341 | 0.316 | 0.315 | 0.354 | startup, CI 9 |
-| output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.29 to 0.64 V | 0.24 to 0.60 V | 0.28 to 0.66 V | startup, CI 9 |
-| q_model_agreement, at most 5% | 0.07 | 0.05 | 0.09 | 0.07 (model fix run) | model, CI 9 |
-| q_fs8 of the model against the ring-down's, printed | 9.274 / 9.296 | 9.300 / 9.318 | 9.133 / 9.076 | 9.209 / 9.158 (model fix run) | model, CI 9 |
-| gain_model, -1.5 to 1.5 dB | -0.14 | -0.12 | -0.45 | -0.25 (model fix run) | model, CI 9 |
-| code found by the model's search, printed | 16 | 16 | 12 | 14 (model fix run) | model, CI 9 |
-| im3, at most 1% (stretch) | 0.12 | 0.10 | 0.94 | 0.34 (model fix run) | model, CI 9 |
-| group_delay, three sections, at most 1 us (stretch) | 0.49 | 0.49 | 0.56 | 0.52 (model fix run) | model, CI 9 |
-| image, at least 50 dB, 8 samples | 58.9 to 77.0 | | | | image, model, CI 9 |
-| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.44 to 28.46 (codes 15, 16, 17, 16) | | | | calibration, model, CI 9 |
-| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | trim, CI 9, schematic |
-| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | trim, CI 9, schematic |
-| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | trim, CI 9, schematic |
-| logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, CI 9, RTL and routed netlist |
-| flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow, CI 9 |
-| flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow, CI 9 |
+| cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup |
+| q_trimmed, 25.2 to 30.8 | 27.60 | 27.68 | 27.82 | 27.62 | startup |
+| trimmed code, printed | 16 | 16 | 14 | 15 | startup |
+| q_drift, 25.2 to 30.8 (project row) | 27.27 at 125 C | 27.03 at 125 C | 28.65 at -40 C | 28.22 at -40 C | startup |
+| q_untrimmed at code 16, 25.2 to 30.8 | 27.57 | 27.66 | 27.03 | 27.20 | ringdown |
+| q_fs8 at code 16, printed | 9.364 | 9.364 | 9.166 | 9.177 | ringdown |
+| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.696 | 10.697 | ringdown |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.14 | | | | gain |
+| power_tt, at most 5 mW | 1.47 | | | | gain |
+| pm_differential, at least 60 deg, lower of both loads | 62.3 | 63.1 | 64.8 | 61.8 | dmloop |
+| pm_common_mode, at least 60 deg, lower of both loads | 82.7 | 79.8 | 85.1 | 90.5 | cmloop |
+| ota_dc_gain, at least 50 dB (project row) | 69.8 | 72.7 | 55.5 | 60.6 | dmloop |
+| booster_margin, at least 60 deg (project row) | 62.5 | 62.9 | 68.9 | 60.8 | booster |
+| ota_settling, at most 0.3% (project row) | 0.006 | 0.005 | 0.119 | 0.034 | settling |
+| powerup, at most 2 us | 0.52 | 0.45 | 0.45 | 0.70 | powerup |
+| noise, at most 200 uVrms (an estimate) | 133.0 | | 167.5 | 183.4 | noise |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, schematic |
+| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, schematic |
+| ota_offset, within 6 mV at 3 sigma (project row) | -3.68 to 3.47 mV | | | | ota_offset |
+| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, schematic |
+| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, schematic |
+| V1 of the search, budget 0.34 V, printed | 0.333 | 0.316 | 0.317 | 0.355 | startup |
+| output range over the V1 and V2 slots, printed | 0.31 to 0.67 V | 0.29 to 0.65 V | 0.26 to 0.62 V | 0.29 to 0.68 V | startup |
+| q_model_agreement, at most 5% | 0.06 | 0.06 | 0.18 | 0.00 | model |
+| q_fs8 of the model against the ring-down's, printed | 9.296 / 9.364 | 9.319 / 9.364 | 9.246 / 9.166 | 9.280 / 9.177 | model |
+| gain_model, -1.5 to 1.5 dB | -0.15 | -0.12 | -0.37 | -0.26 | model |
+| code found by the model's search, printed | 16 | 16 | 14 | 14 | model |
+| im3, at most 1% (stretch) | 0.26 | 0.27 | 0.62 | 0.54 | model |
+| group_delay, three sections, at most 1 us (stretch) | 0.49 | 0.50 | 0.52 | 0.53 | model |
+| image, at least 50 dB, 8 samples | 58.9 to 77.0 | | | | image, model |
+| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.45 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model |
+| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | trim, schematic |
+| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | trim, schematic |
+| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | trim, schematic |
+| logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, RTL and routed netlist |
+| flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow |
+| flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow |
 
-The ring-down's two modes split by 1.0% at tt, 1.1% at ss_cold, 1.7% at ss_hot and 1.0% at ff_hot (q against three times q_fs8, CI 9). The noise row takes C1 at code 14 at every corner, where the search now finds 15 at tt and 16 at ss_cold; benches share no results, so these codes follow the search by hand.
+The ring-down's two modes split by 1.9% at tt, 1.6% at ss_cold, 1.7% at ss_hot and 1.2% at ff_hot (q against three times q_fs8). The noise row takes C1 at the code that the search finds at each corner, given by hand in the bench's post command, because benches share no results. CI 11 ran it with code 15 at tt and 14 at ff_hot, where the search found 16 and 15. The codes were then set to the search's, and the noise bench at tt and ff_hot gave the same 133.0 and 183.4 uV.
 
 ## CI run
 
-CI 9 (commit dc42620) was not green. It took 57.8 minutes on 8 cores, and `signoff run` of the section took 16,912 s of user time (281.9 CPU-minutes), over both the 30-minute aim and the 150 CPU-minutes that keep CI within two hours on a 2-core machine (bench_time and ci_cpu_time on signoff/pending, doc/failures/ci-cpu-time-extracted-ota.md). The section ended SIGNOFF FAIL for two reasons. The model bench at ff_hot lost its OTA offset to a solver note on stderr that cut the printed line, which commit a72bf1b mends (the model fix run above met every model row at ff_hot). The settling row gave no figure at tt, ss_cold and ff_hot, and is on signoff/pending. The ota configuration ended SIGNOFF FAIL because its dmloop deck now includes the readout loop's trim array, which signoff/ota.toml did not list. A commit after CI 9 lists trim_array and boot_switch there, and `signoff run signoff/ota.toml` then ends SIGNOFF OPEN, with the row held to the schematic until those two blocks are drawn (signoff/pending, ota:spec:pm_differential). drc, lvs, pex and the planted layout fault passed there, and all four planted faults were caught. tests/run_all.tcl passed 162 tests.
+CI 11 (commit d55de58) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 32.2 minutes on 8 cores and 223.6 CPU-minutes of user time, and the section's `signoff run` 29.6 minutes and 220.1 CPU-minutes. Every bench finished within 15 minutes at every corner, the longest being startup at 13.6 to 14.6 minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). CI 10, on commit 71a575c, failed only because the ring-down deck found no operating point at ss_cold with the wider input pair, which the bias nodesets mend (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
 
 ## Layout
 
-The OTA is the drawn core (layout/ota.tcl, `make layout`, which writes build/layout/ota.gds). Its devices come from the kit's own Magic generators, and the script places and wires them without a router. The devices sit in sixteen horizontal bands, nMOS below and pMOS above, each band with its own substrate or well tap. A band has one metal3 track for every net that it uses. Sources, drains and bulk taps reach their tracks below the band on metal2 strips, and gates reach theirs above the band on metal1 from the gate bar. Every track runs right to its net's metal4 trunk in a channel beside the bands, and the six MIM capacitors reach their trunks on metal5. The 13 ports are labelled on the top ends of their trunks.
+Four blocks are drawn, each by a short Magic script from the kit's own device generators (`make layout` writes build/layout/NAME.gds): the OTA (layout/ota.tcl), the bias block (layout/bias.tcl), the damping trim array (layout/trim_array.tcl) and the bootstrapped switch (layout/boot_switch.tcl). The scripts place and wire the devices without a router, and the drawing procedures that they share (bands, tracks, trunks and capacitors) are in layout/draw.tcl.
+
+In the OTA the devices sit in horizontal bands, nMOS below and pMOS above, each band with its own substrate or well tap. A band has one metal3 track for every net that it uses. Sources, drains and bulk taps reach their tracks below the band on metal2 strips, and gates reach theirs above the band on metal1 from the gate bar. Every track runs right to its net's metal4 trunk in a channel beside the bands, and the MIM capacitors reach their trunks on metal5. The ports are labelled on the top ends of their trunks.
 
 Matching is drawn where the offset and the common mode depend on it:
-- The input pair is four 2-finger pieces per side in one band, in the order dummy A B B A A B B A dummy, inside the n-well of the tail node.
+- The input pair (64 x 0.35 um a side, 16 fingers) is four 4-finger pieces per side in one band, in the order dummy A B B A A B B A dummy, inside the n-well of the tail node.
 - The nMOS loads are interleaved A B B A A B B A in one band, and the nMOS and pMOS cascodes in two bands of A B B A each, so that each pair shares its centroid. Each pMOS cascode piece sits in the well of its own source.
 - The CMFB sense capacitors sit side by side at equal size, as do the refresh capacitors.
+- In the bias block the seven 10 uA sinks are interdigitated, with two vsum sinks either side of the reference and dummies at both ends. The reference string's four rppd pieces stand side by side at equal width. Magic writes rppd without the EXTBlock layer, so scripts/layout_extblock.py adds it in KLayout.
+- In the trim array the 31 units of 2 x 2 um stand in two rows on one bottom-plate sheet. Bits 4 to 1 share the array's centre, bit 0 sits next to it, and a column of dummies closes each end. The switches stand under the middle of the array, so no switched node is longer than its bit's spread.
+- In the bootstrapped switch the charger and the top switch, whose bulk is the boosted node, sit in an n-well of their own.
 
-The simulated netlist is signoff's own capacitance-only extraction, in which Magic makes every gate finger a device of its own (325 MOS instances against the schematic's 60). That makes each whole-section deck about 18% slower than with the schematic OTA. Two netlists with the fingers merged back were tried and dropped (doc/failures/ci-cpu-time-extracted-ota.md).
+The simulated netlist is signoff's own capacitance-only extraction, in which Magic makes every gate finger a device of its own. That makes each whole-section deck about 17% slower than with the schematic OTA, and a netlist with the fingers merged back moved the loop bandwidths by 3 to 6%, so it is not used (doc/failures/ci-cpu-time-extracted-ota.md).
 
-The layout takes 90.7 by 167.5 um (15,195 um2 of drawn area, as lvs reports it). `signoff run signoff/ota.toml` on commit ee015d9 gave zero DRC errors in the kit's KLayout deck, an LVS match of 66 devices and 13 ports, and a capacitance-only extraction of which 105 to 165 fF sits on each node of the signal path (mostly source to drain strips of the wide devices). In CI 3 (the same layout) signoff's pex figure ota.wiring_fF read 1,904 fF of wiring in all. The planted layout fault (tests/faults/layout_pair_gates_swapped.patch) swaps the gates of two input-pair pieces, and lvs refuses it. doc/ota_layout.png is drawn by scripts/layout_png.py through `make layout-png` from the GDS of the same commit.
+| Block | Drawn area | Extracted wiring | Where it is simulated extracted |
+|---|---|---|---|
+| ota | 15,698 um2 | 1,906 fF | both configurations |
+| bias | 24,628 um2 | 551 fF | both configurations |
+| trim_array | 1,893 um2 | 91 fF | the ota configuration's loop deck |
+| boot_switch | 1,464 um2 | 81 fF | the ota configuration's loop deck |
 
-The bias block is drawn too (layout/bias.tcl, in the same band, track and trunk scheme). Its seven 10 uA sinks are interdigitated with two vsum sinks either side of the reference and dummies at both ends, the pMOS sources sit either side of their reference, and the reference string's four rppd pieces stand side by side at equal width. The kit's cap_cmim generator draws at most 30 um a side, so the two largest reservoirs are four squares each. Magic writes rppd without the EXTBlock layer, so scripts/layout_extblock.py adds it in KLayout. Both configurations list the bias block's layout, so the ota configuration's differential margin row runs with both blocks of its deck extracted.
+Areas are those that signoff reports, and the wiring figures are from `signoff run signoff/ota.toml` on the layout branch's last commit (738a460). In CI 11 drc, lvs and pex passed on all four blocks, and lvs refused the planted layout fault (tests/faults/layout_pair_gates_swapped.patch, which swaps the gates of two input-pair pieces). doc/ota_layout.png (`make layout-png`) and doc/trim_array_layout.png are drawn by scripts/layout_png.py from the GDS files.
 
-The OTA's nMOS cascodes are now 48 x 0.5 um and each booster output carries a cap_cmim (0.2 pF on the nMOS side, 0.34 pF on the pMOS side), drawn in layout/ota.tcl. In CI 9 lvs and drc passed on both blocks, with 15,698 um2 for the OTA and 24,628 um2 for the bias block.
+The section's configuration lists the resonator as a cell, so the whole-section decks still simulate the trim array and the bootstrapped switches inside it as schematics. A copy that included the resonator as a deck instead read the untrimmed Q at tt as 26.25 with both blocks extracted, against 27.61 with their schematics, mostly from the wiring on the trim array's switched nodes (doc/failures/trim_array-layout-wiring.md). The search trims that out, but the section's rows do not show it yet.
 
 ## Mismatch
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 9 (schematic). The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
+The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 11 (schematic). The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
 
-The OTA's input-referred offset reads -4.05 to 4.48 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 9). A run of the same 30 samples at ff_hot outside CI, on commit d48395d, read -6.07 to 5.75 mV, just over the 6 mV budget, and is listed in signoff/pending (ota_offset_ff_hot).
+The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 11). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
 
 `make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d62d041, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 15.4 minutes and 111 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
 
@@ -104,19 +114,17 @@ With the first-cut comparator the same run (commit a254db6) spread over codes 10
 
 ## Crossings
 
-The crossings below were run before the comparator's preamplifier, the OTA's faster boosters and the drawn bias block, and have not been run again since. `make crossings` ran each block's shortest bench once at five crossings that the signed-off corners leave out, on commit a866d69 (the OTA extracted, the comparator with its 4 um node reset switches, the other blocks schematic) with four runs at once, in 17.9 minutes.
+`make crossings` runs each block's shortest bench once at five crossings of the specification's ranges that the signed-off corners leave out (review/crossings.toml). It ran on commit afcb281, with the wider input pair and the OTA and bias block extracted, four runs at once, in 18.3 minutes. The comparator bench started after the merge of commit 71a575c's bench changes, which alter only how its bisection sets V2.
 
 | Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switch_settling / boot Ron | powerup settle | ringdown q, f0 |
 |---|---|---|---|---|---|---|---|
-| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 71.8 deg / 71.6 dB | 88.3 deg | 0.5051, 0.150 mV | 0.38 / 394 ohm | 0.49 us | no operating point, see below |
-| slow_hot_bcs | ss, 1.14 V, 125 C, bcs | 72.4 deg / 56.7 dB | 116.5 deg | 0.5051, 0.189 mV | 0.41 / 412 ohm | 0.66 us | 26.30, 10.692 MHz |
-| fast_hot_low | ff, 1.14 V, 125 C, bcs | 70.2 deg / 60.2 dB | 112.7 deg | 0.5032, 0.299 mV | 0.36 / 331 ohm | 0.70 us | 26.79, 10.696 MHz |
-| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 73.4 deg / 64.0 dB | 93.9 deg | 0.5037, 0.324 mV | 0.39 / 309 ohm | 0.59 us | 27.00, 10.696 MHz |
-| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 73.0 deg / 75.4 dB | 77.0 deg | 0.5056, 0.128 mV | 0.30 / 212 ohm | 0.56 us | 27.81, 10.699 MHz |
+| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | 60.2 deg / 70.4 dB | 82.4 deg | 0.5070, 0.142 mV | 0.38 / 394 ohm | 0.49 us | 27.40, 10.697 MHz |
+| slow_hot_bcs | ss, 1.14 V, 125 C, bcs | 63.0 deg / 53.8 dB | 94.1 deg | 0.5070, 0.167 mV | 0.41 / 412 ohm | 0.59 us | 26.72, 10.695 MHz |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 61.9 deg / 57.7 dB | 91.8 deg | 0.5070, 0.149 mV | 0.36 / 331 ohm | 0.66 us | 26.89, 10.697 MHz |
+| fast_hot_low_wcs | ff, 1.14 V, 125 C, wcs | 63.9 deg / 61.0 dB | 84.7 deg | 0.5070, 0.161 mV | 0.39 / 309 ohm | 0.56 us | 27.18, 10.698 MHz |
+| fast_cold_wcs | ff, 1.26 V, -40 C, wcs | 61.2 deg / 77.1 dB | 80.2 deg | 0.5070, 0.132 mV | 0.30 / 212 ohm | 0.52 us | 27.90, 10.699 MHz |
 
-Every block held its rows at every crossing, except that the ring-down deck at slow_cold_bcs stopped before its first time step because KLU found no operating point. With the bias nodesets that the ring-down decks now carry, the same crossing ran through with KLU on commit d62d041 (OTA and bias block extracted) and read q 27.50 and f0 10.698 MHz (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
-
-The comparator used to break at fast_cold_wcs. A bench trial that starts with the divider plates below ground pumped the reset reservoir to 0.65 V, and the 1 um node reset switches released the held nodes 54 mV apart, so the 16-slot bench tripped at 0.450. With 4 um switches the nodes settle within the V1 slot (doc/failures/comparator-fast-cold-crossing.md). comparator_trip reads 0.5059 there and the same as before at the signed-off corners, apart from tt, which moved one bisection step to 0.5059.
+Every block holds its rows at every crossing. The differential margin is the thinnest, 60.2 degrees at slow_cold_bcs, because the wider input pair's capacitance sits on the non-dominant poles (doc/failures/ota-booster-settling-hot.md). The ring-down deck's operating point came from dynamic gmin stepping at four crossings and from source stepping at slow_hot_bcs.
 
 ## Q budget
 
@@ -125,19 +133,19 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 | Term | Share of Q | This design | Source |
 |---|---|---|---|
 | SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
-| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 9) | comparator_trip, 30 samples (above) |
-| OTA offset through the ring-down, 0.27 Vos | 1.3% | 1.1% | ota_offset, 30 samples (above) |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 11) | comparator_trip, 30 samples (above) |
+| OTA offset through the ring-down, 0.27 Vos | 1.3% | 0.8% (-3.68 to 3.47 mV at 3 sigma, CI 11) | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
 | comparator node droop over 16 slots at ff_hot | 0.5% | 0.16 mV of droop against 0.5 mV (0.21 mV at ss_hot) | comparator, commit bf1a4e3 |
 | noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
 | kick and charge injection | 1.0% | inside the trimmed-Q figures | startup |
-| settling leak between the two modes | 1.1% | 1.0% at tt, 1.7% at ss_hot | ringdown, q against 3 q_fs8, CI 9 |
+| settling leak between the two modes | 1.1% | 1.2% at ff_hot to 1.9% at tt | ringdown, q against 3 q_fs8, CI 11 |
 | ring-down measurement | 0.5% | within 0.04% on known answers | tests/test_measurements.tcl |
 | simulator tolerance of the whole-section decks | 1.0% (added) | Q reads 0.47% low against reltol 1e-4 | ringdown at tt, doc/failures/section-bench-run-time.md |
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes at ss_hot, 1.7%, is over its 1.1% share as well. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.58 to 28.60.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 1.2% to 1.9% over the corners, is over its 1.1% share as well. At tt it was 1.0% with the 32 um input pair in CI 9. The cause of the rise has not been analysed. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.58 to 28.60.
 
 ## Running
 
@@ -178,7 +186,7 @@ In ngspice the analog section is `curlew_if` (ip/curlew_if.sp) with the search l
 | ip/trim_array.sp | binary 5-bit array of 2 x 2 um cap_cmim units, switched on the summing plate |
 | ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd |
 | ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB, both cascode pairs gain-boosted by a folded-cascode booster for each side, 0.2 pF on each output |
-| layout/ota.tcl, layout/bias.tcl | the OTA's and the bias block's layouts in Magic, from the kit's device generators |
+| layout/*.tcl | the layouts of the OTA, the bias block, the trim array and the bootstrapped switch in Magic, from the kit's device generators, with their shared drawing procedures in layout/draw.tcl |
 | ip/bias.sp | OTA references, vsum that follows the pMOS threshold, vocm and the kick taps from an rppd string, reservoir capacitors |
 | ip/comparator.sp | charge-redistribution divider (D = Ca/Cb), static pMOS preamplifier, StrongARM, SR latch |
 | ip/phase_decoder.sp | bank flip-flop and switch drives from the kit's standard cells |
@@ -201,4 +209,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every row that is not met, each with its reason, and CI prints it. Every part of the specification is built. Not met: the OTA's settling row (0.38% at ss_hot against 0.3%, and no figure at tt and ff_hot from the settling deck, doc/failures/ota-booster-settling-hot.md), the OTA offset at ff_hot outside CI, the bench times, CI's CPU time and the simulator tolerance against the Q budget. im3, a stretch row, reads 0.94% at ss_hot, close to its 1%, because the loss per pass rises with amplitude at 125 C. The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 11. Not met: CI's wall time and CPU time, and the simulator tolerance against the Q budget. The split between the two modes and the thin differential margin at the crossings (60.2 degrees at slow_cold_bcs) are watched but judged by no row. The section's rows still simulate the drawn trim array and bootstrapped switch as schematics (Layout, above). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.

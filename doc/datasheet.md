@@ -56,33 +56,33 @@ While rst_n is low the code is 16 and the section filters. Once rst_n rises the 
 
 ## Performance
 
-Every figure below is from "CI 9", the clean-clone CI run of commit dc42620 named in the README, unless a row says otherwise. Rows marked "model fix run" are from the README's run of that name, because CI 9 lost the model's ff_hot figures to a cut line in the OTA transfer deck. "Extracted" means that the run simulates the drawn OTA and bias block from their extracted layouts (capacitance only) with every other block as a schematic. "Schematic" means neither drawn block is in the deck. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
+Every figure below is from "CI 11", the clean-clone CI run of commit d55de58 named in the README. "Extracted" means that the run simulates the drawn OTA and bias block from their extracted layouts (capacitance only) with every other block as a schematic. "Schematic" means neither drawn block is in the deck. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
 | search length, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, extracted |
-| Q after trim, 25.2 to 30.8 | 28.09 | 27.65 | 27.62 | 28.13 | startup, extracted |
-| code found | 15 | 16 | 14 | 14 | startup, extracted |
-| Q at the other temperature extreme with that code, 25.2 to 30.8 | 27.63 | 26.78 | 28.64 | 28.71 | startup, extracted |
-| Q before trim at code 16, printed | 27.61 | 27.65 | 26.78 | 27.21 | ringdown, extracted |
-| f0 before trim, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.694 | 10.697 | ringdown, extracted |
-| centre gain after trim, -1.5 to 1.5 dB | -0.13 | | | | gain, extracted |
-| centre gain after trim, -1.5 to 1.5 dB | -0.14 | -0.12 | -0.45 | -0.25 (model fix run) | model |
-| supply power, at most 5 mW | 1.45 | | | | gain, extracted |
-| differential loop phase margin, at least 60 deg | 68.8 | 70.1 | 70.9 | 68.0 | dmloop, extracted |
-| common-mode loop phase margin, at least 60 deg | 93.8 | 85.7 | 101.2 | 112.4 | cmloop, extracted |
-| cascode booster loops' phase margin, at least 60 deg | 63.3 | 63.1 | 69.9 | 61.3 | booster, extracted |
-| OTA DC gain, at least 50 dB | 70.1 | 72.5 | 58.4 | 60.7 | dmloop, extracted |
-| readout step still to come at the end of its slot, at most 0.3% | no figure (no operating point) | no figure (no operating point) | 0.38 (unmet) | no figure (time-out) | settling, extracted |
-| power-up settling, at most 2 us | 0.49 | 0.45 | 0.45 | 0.73 | powerup, extracted |
-| output noise over 200 kHz, at most 200 uVrms (an estimate) | 131.6 | | 159.0 | 171.8 | noise, extracted |
+| Q after trim, 25.2 to 30.8 | 27.60 | 27.68 | 27.82 | 27.62 | startup, extracted |
+| code found | 16 | 16 | 14 | 15 | startup, extracted |
+| Q at the other temperature extreme with that code, 25.2 to 30.8 | 27.27 | 27.03 | 28.65 | 28.22 | startup, extracted |
+| Q before trim at code 16, printed | 27.57 | 27.66 | 27.03 | 27.20 | ringdown, extracted |
+| f0 before trim, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.696 | 10.697 | ringdown, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | -0.14 | | | | gain, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | -0.15 | -0.12 | -0.37 | -0.26 | model |
+| supply power, at most 5 mW | 1.47 | | | | gain, extracted |
+| differential loop phase margin, at least 60 deg | 62.3 | 63.1 | 64.8 | 61.8 | dmloop, extracted |
+| common-mode loop phase margin, at least 60 deg | 82.7 | 79.8 | 85.1 | 90.5 | cmloop, extracted |
+| cascode booster loops' phase margin, at least 60 deg | 62.5 | 62.9 | 68.9 | 60.8 | booster, extracted |
+| OTA DC gain, at least 50 dB | 69.8 | 72.7 | 55.5 | 60.6 | dmloop, extracted |
+| readout step still to come at the end of its slot, at most 0.3% | 0.006 | 0.005 | 0.119 | 0.034 | settling, extracted |
+| power-up settling, at most 2 us | 0.52 | 0.45 | 0.45 | 0.70 | powerup, extracted |
+| output noise over 200 kHz, at most 200 uVrms (an estimate) | 133.0 | | 167.5 | 183.4 | noise, extracted |
 | image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 58.9 to 77.0 | | | | image, model with paths from a mismatch run on schematics |
-| model Q against the transistor ring-down at code 16, at most 5% | 0.07 | 0.05 | 0.09 | 0.07 (model fix run) | model against ringdown, extracted |
-| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.12 | 0.10 | 0.94 | 0.34 (model fix run) | model |
-| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.49 | 0.49 | 0.56 | 0.52 (model fix run) | model |
-| trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.44 to 28.46 (codes 15, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
-| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | 27.58 to 28.60 | | | | make mismatch, commit d62d041, extracted |
-| OTA offset, within 6 mV at 3 sigma, 30 samples | -4.05 to 4.48 mV | | | | ota_offset, extracted |
+| model Q against the transistor ring-down at code 16, at most 5% | 0.06 | 0.06 | 0.18 | 0.00 | model against ringdown, extracted |
+| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.27 | 0.62 | 0.54 | model |
+| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.49 | 0.50 | 0.52 | 0.53 | model |
+| trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.45 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
+| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | MISMATCH_RANGE | | | | make mismatch, commit d55de58, extracted |
+| OTA offset, within 6 mV at 3 sigma, 30 samples | -3.68 to 3.47 mV | | | -5.33 to 5.10 mV (outside CI, commit 4e3c28c) | ota_offset, extracted |
 | comparator trip ratio, 0.4961 to 0.5175 | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, schematic |
 | comparator trip ratio under mismatch, 30 samples | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, schematic |
 | trim LSB at code 8, at most 2.1% of Q | 2.09 | 2.09 | 2.09 | 2.10 | trim, C1 by code on schematics |
@@ -90,11 +90,11 @@ Every figure below is from "CI 9", the clean-clone CI run of commit dc42620 name
 | switch settling against its budget, at most 1 | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, schematic |
 | bootstrapped switch on-resistance, at most 1000 ohm | 277 | 347 | 375 | 274 | switch_ron, schematic |
 
-The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 9): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
+The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 11): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
 
 ## Curves
 
-The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 7, the clean-clone run of commit 1861aa4. Its figures are the ones in the table above, because the two runs simulate the same circuits and benches with the same seeds.
+The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 11, the run of the table above.
 
 ![Model response](plots/response.png)
 
@@ -114,18 +114,20 @@ The OTA's differential loop gain and phase in the readout configuration at each 
 
 ![OTA layout](ota_layout.png)
 
-The drawn OTA, 15,698 um2 of drawn area (CI 9).
+The drawn OTA, 15,698 um2 of drawn area (CI 11).
+
+![Trim array layout](trim_array_layout.png)
+
+The drawn damping trim array, 1,893 um2 (CI 11).
 
 ## The model
 
 model/curlew_if.sv is a real-number SystemVerilog model of one section with the ports of the SPICE cell (less supplies and ibias), for a chip-level testbench in Icarus. It takes the phases, the search logic's controls and a real differential input, and gives the output and the comparator's decision. Each instance reads a parameter file (the PARAMS parameter or `+curlew_if_params=PATH`) with C1 by code, each path's C1 and C2 banks and sampling instant, the summing-node capacitance, the OTA's gain, settling leak, offset and cubic, the kick, vocm and the comparator's ratio and offset. The model bench writes that file from block simulations at its corner (scripts/lib/model_params.tcl). Drive the input in steps of 0.1 ns or finer, because the model interpolates it to each path's sampling instant.
 
-The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.1% of the transistors' at every corner in CI 9.
+The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.2% of the transistors' at every corner in CI 11.
 
 ## Not met
 
-- The readout settling row. The settling deck reads 0.38% at ss_hot against 0.3% and gives no figure at tt and ff_hot (doc/failures/ota-booster-settling-hot.md).
-- The OTA offset at ff_hot, outside CI: -6.07 to 5.75 mV at 3 sigma against 6 mV (the row samples tt).
-- CI's CPU time and the bench times (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
+- CI's wall time and CPU time (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
 
 The calibration row under mismatch has only four samples, to keep CI's CPU time down, so it shows the offsets at work rather than a yield.

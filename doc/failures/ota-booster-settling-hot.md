@@ -51,3 +51,6 @@ The servo inductors were 1e8 H. With the plates bridged, the transient stopped w
 With the default solver the first time step after the operating point was cut to below 1e-16 s at every corner, although the operating point matched the one that Newton's method found from exact nodesets to within 0.1 mV. The deck now uses KLU, which starts every corner at 1e-13 s, and the figures moved by under 0.001% against the default solver (0.0059%, 0.0054%, 0.119% and 0.035%, with CPU times of 268, 285, 224 and 227 s).
 
 The operating point still comes from dynamic gmin stepping at tt, ss_cold and ff_hot and from source stepping at ss_hot. At tt, Newton's method alone converged only from nodesets on every OTA, bias, logic and top-level node at its exact value, and those values differ by corner. The bias nodesets of the whole-section decks did not help. With them the operating point came from source stepping and, before the plates were bridged, the transient stopped within 2 ps on the ibias node at ss_hot and within 0.1 ps at ff_hot.
+
+## CI 11
+The clean-clone CI run of commit d55de58 read the same settle_error_pct at every corner (0.0058%, 0.0054%, 0.119% and 0.034%), with every loop, gain, offset, booster and noise row met. The wider pair leaves the thinnest margins at ff_hot: pm_differential 61.8 degrees and booster_margin 60.8 degrees, and at the slow_cold_bcs crossing pm_differential reads 60.2 degrees.
