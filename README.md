@@ -102,15 +102,15 @@ The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 
 
 The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 11). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
 
-`make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d62d041, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 15.4 minutes and 111 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
+`make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d55de58, the circuits of CI 11, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes and 101 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| code | 16 | 16 | 15 | 16 | 15 | 15 | 16 | 14 |
-| Q after trim | 27.60 | 27.67 | 27.83 | 27.58 | 28.06 | 28.18 | 27.59 | 28.60 |
-| V1 (V) | 0.333 | 0.332 | 0.344 | 0.335 | 0.340 | 0.344 | 0.334 | 0.338 |
+| code | 15 | 16 | 16 | 16 | 15 | 15 | 14 | 15 |
+| Q after trim | 28.00 | 27.66 | 27.57 | 27.77 | 28.15 | 28.06 | 28.58 | 27.71 |
+| V1 (V) | 0.342 | 0.332 | 0.334 | 0.331 | 0.339 | 0.339 | 0.341 | 0.341 |
 
-With the first-cut comparator the same run (commit a254db6) spread over codes 10 to 18 and trimmed one sample to Q 30.92.
+With the 32 um input pair the same run (commit d62d041) trimmed to 27.58 to 28.60, and with the first-cut comparator (commit a254db6) it spread over codes 10 to 18 and trimmed one sample to Q 30.92.
 
 ## Crossings
 
@@ -145,7 +145,7 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 1.2% to 1.9% over the corners, is over its 1.1% share as well. At tt it was 1.0% with the 32 um input pair in CI 9. The cause of the rise has not been analysed. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.58 to 28.60.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 1.2% to 1.9% over the corners, is over its 1.1% share as well. At tt it was 1.0% with the 32 um input pair in CI 9. The cause of the rise has not been analysed. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.57 to 28.58.
 
 ## Running
 

@@ -81,7 +81,7 @@ Every figure below is from "CI 11", the clean-clone CI run of commit d55de58 nam
 | IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.27 | 0.62 | 0.54 | model |
 | group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.49 | 0.50 | 0.52 | 0.53 | model |
 | trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.45 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
-| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | MISMATCH_RANGE | | | | make mismatch, commit d55de58, extracted |
+| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | 27.57 to 28.58 (codes 14 to 16) | | | | make mismatch, commit d55de58, extracted |
 | OTA offset, within 6 mV at 3 sigma, 30 samples | -3.68 to 3.47 mV | | | -5.33 to 5.10 mV (outside CI, commit 4e3c28c) | ota_offset, extracted |
 | comparator trip ratio, 0.4961 to 0.5175 | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, schematic |
 | comparator trip ratio under mismatch, 30 samples | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, schematic |
