@@ -65,7 +65,7 @@ The ring-down's two modes split by 1.9% at tt, 1.6% at ss_cold, 1.7% at ss_hot a
 
 ## CI run
 
-CI 11 (commit d55de58) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 32.2 minutes on 8 cores and 223.6 CPU-minutes of user time, and the section's `signoff run` 29.6 minutes and 220.1 CPU-minutes. Every bench finished within 15 minutes at every corner, the longest being startup at 13.6 to 14.6 minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). CI 10, on commit 71a575c, failed only because the ring-down deck found no operating point at ss_cold with the wider input pair, which the bias nodesets mend (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
+CI 11 (commit d55de58) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 32.2 minutes on 8 cores and 223.6 CPU-minutes of user time, and the section's `signoff run` 29.6 minutes and 220.1 CPU-minutes. Every bench finished within 15 minutes at every corner, the longest being startup at 13.6 to 14.6 minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). CI 12, a clean-clone run of commit 067f277 (CI 11's circuits, with the noise bench's codes set to the search's and the documents brought up to date), was green too, with every figure equal to CI 11's. It took 35.6 minutes and 248.0 CPU-minutes, and there startup took 15.2 to 16.6 minutes a corner and gain 15.2 minutes, over the 15-minute bench limit, so bench_time is on signoff/pending as well. CI 10, on commit 71a575c, failed only because the ring-down deck found no operating point at ss_cold with the wider input pair, which the bias nodesets mend (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
 
 ## Layout
 

@@ -86,3 +86,6 @@ The ring-down moves by 0.05% and runs 10% faster, but the loop bandwidths move b
 
 ## CI 10
 The clean-clone CI run of commit 71a575c (CI 10), with the cuts above, the OTA's wider input pair and the settling deck's sturdier start, took 31.4 minutes on 8 cores and 218.2 CPU-minutes of user time for the whole CI, against 57.8 minutes in CI 9. The longest benches were startup (13.7 to 14.6 minutes a corner), gain (13.1 minutes at tt), model (8.4 to 9.0 minutes a corner) and powerup (5.2 to 5.7 minutes a corner), each from its folder's first to its last file. Every bench stayed under 15 minutes. The ring-down deck at ss_cold found no operating point in that run, so its ring-down and the model bench at that corner stopped early, and the CPU time is a few minutes short of a full run. The CPU time is still over its 150 CPU-minutes. The start-up bench's search deck, about 63 CPU-minutes over the four corners, is the largest share, and it simulates only the 4.5 us that the search and its ring-down need.
+
+## CI 11 and CI 12
+CI 11 (commit d55de58) took 32.2 minutes and 223.6 CPU-minutes for the whole CI, and the section's run 29.6 minutes and 220.1 CPU-minutes, with every bench within 15 minutes (startup 13.6 to 14.6). CI 12 (commit 067f277), with the same circuits and benches and the same figures, took 35.6 minutes and 248.0 CPU-minutes, and startup took 15.2 to 16.6 minutes a corner and gain 15.2 minutes. The start-up bench sits within about 10% of its limit, so the machine's load decides whether it meets it. Not fixed.
