@@ -128,6 +128,6 @@ The model's readout has two terms, a one-slot leak and a loss per pass, read fro
 
 ## Not met
 
-- CI's wall time and CPU time (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
+- CI's wall time and CPU time and the bench time of startup and gain (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
 
 The calibration row under mismatch has only four samples, to keep CI's CPU time down, so it shows the offsets at work rather than a yield.
