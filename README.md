@@ -209,4 +209,4 @@ The noise figure is an estimate from .noise in the readout phase plus the kT/C t
 
 ## Open items
 
-signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 11. Not met: CI's wall time and CPU time, the bench time of startup and gain in CI 12, and the simulator tolerance against the Q budget. The split between the two modes and the thin differential margin at the crossings (60.2 degrees at slow_cold_bcs) are watched but judged by no row. The section's rows still simulate the drawn trim array and bootstrapped switch as schematics (Layout, above). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 11. Not met: CI's wall time and CPU time, the bench time of startup and gain in CI 12, the simulator tolerance against the Q budget, and the image bench's path deck, whose operating point comes from ngspice's transient fallback (doc/failures/image-paths-operating-point.md). The split between the two modes and the thin differential margin at the crossings (60.2 degrees at slow_cold_bcs) are watched but judged by no row. The section's rows still simulate the drawn trim array and bootstrapped switch as schematics (Layout, above). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
