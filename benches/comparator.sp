@@ -1,5 +1,6 @@
 comparator trip ratio and hold droop
 .include benches/common/clocks.sp
+.include ip/comparator.sp
 
 * V1 in slot 1, V2 sixteen slots later, search outputs 0.3 ns after each phie fall
 .param ratio=0.5 vdiff1=0.34 vcm=0.55 tr=1n

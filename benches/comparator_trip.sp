@@ -1,5 +1,6 @@
 comparator trip ratio, V2 one slot after V1
 .include benches/common/clocks.sp
+.include ip/comparator.sp
 
 * The 16-slot hold belongs to benches/comparator.sp, which prints the droop. Here V2
 * follows V1 in the next slot, so a run is 113 ns and a mismatch sample stays short.

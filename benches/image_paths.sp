@@ -1,5 +1,7 @@
 Curlew-IF path gain and sampling instant: track-and-hold and resonator paths with the capture banks
 .include benches/common/clocks.sp
+.include ip/th3.sp
+.include ip/resonator.sp
 .include benches/common/supply.sp
 
 * KLU as in the whole-section decks. At reltol 1e-4 a sample took three times as long and

@@ -1,4 +1,9 @@
 * Curlew-IF section: track-and-hold, resonator, OTA, bias, comparator and phase decoder
+* The levels above the leaf cells; the leaf cells come from the netlist that signoff writes.
+.include ip/th3.sp
+.include ip/resonator.sp
+.include ip/comparator.sp
+
 .subckt curlew_if vdd vss inp inn outp outn phi1 phi2 phi3 phie ibias
 + lg_mute lg_quench lg_kick lg_sv1 lg_sv2 lg_t0 lg_t1 lg_t2 lg_t3 lg_t4 dec
 

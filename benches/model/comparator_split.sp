@@ -1,5 +1,6 @@
 model parameters: comparator trip ratio at two V1 levels, split into divider ratio and offset
 .include benches/common/clocks.sp
+.include ip/comparator.sp
 
 * V2 follows V1 in the next slot, as in the comparator_trip row, while the search holds V1
 * for 16 slots. We take the short hold because a 16-slot run costs five times as long, and the

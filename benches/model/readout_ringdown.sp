@@ -1,5 +1,7 @@
 model parameters: ring-down of the resonator, OTA, bias and decoder after one kick
 .include benches/common/clocks.sp
+.include ip/th3.sp
+.include ip/resonator.sp
 .include benches/common/transient.sp
 .include benches/common/supply.sp
 .include benches/common/next_section.sp
