@@ -16,7 +16,7 @@ start_cell boot_switch boot_switch_cells
 set bands {
     nmos nmos {
         {xinvn 0.3 0.13 1 enb en vss vss} {xlaten 0.15 2 1 enb_late en vss vss}
-        {xoff 0.3 0.13 1 mid enb vss vss} {xbotrst 1 0.13 1 bot enb_late vss vss}
+        {xoff 0.3 0.13 1 mid enb vss vss} {xbotrst 2 0.13 1 bot enb_late vss vss}
         {xctldn 0.5 0.13 1 ctl en bot vss} {xcascode 1 0.13 1 gate vdd mid vss}
         {xctltrk 0.5 0.13 1 ctl gate bot vss} {xbotin 2 0.13 1 a gate bot vss}
         {xmain 4 0.13 1 a gate b vss}
@@ -24,7 +24,7 @@ set bands {
     pmos pmos {
         {xinvp 0.5 0.13 1 enb en vdd vdd} {xlatep 0.5 0.13 1 enb_late en vdd vdd}
         {xmidup 0.3 0.13 1 mid enb vdd vdd} {xctlup 0.5 0.13 1 ctl en vdd vdd}
-        {xcharge 1 0.13 1 vdd gate top top} {xtop 2 0.13 1 gate ctl top top}
+        {xcharge 1.5 0.13 1 vdd gate top top} {xtop 2 0.13 1 gate ctl top top}
     }
 }
 
@@ -48,7 +48,7 @@ proc order_tracks {table band nets} {
 
 # boost capacitor, top plate on the boosted node: {name side top bottom}
 set capacitors {
-    {xboost 8 top bot}
+    {xboost 10 top bot}
 }
 
 # trunks, left to right, with their widths
