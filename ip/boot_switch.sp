@@ -11,8 +11,7 @@ xlatep enb_late en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlaten enb_late en vss vss sg13_lv_nmos w=0.15u l=2u
 
 * main switch
-* 4 um for at most 350 ohm across 0.28 to 0.80 V at ss cold (286 ohm on the schematic, 360
-* ohm drawn)
+* 4 um for about 350 ohm across 0.28 to 0.80 V at ss cold (360 ohm drawn)
 xmain a gate b vss sg13_lv_nmos w=4u l=0.13u
 
 * boost capacitor, top plate on the boosted node

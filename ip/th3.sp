@@ -5,7 +5,7 @@
 + track1 track2 track3 sample1 sample2 sample3 mute_short1 mute_short2 mute_short3 early
 
 * input switches, one booster per path and side
-* The bootstrapped switch is at most 350 ohm at ss cold, so the track time constant with
+* The bootstrapped switch is about 360 ohm at ss cold, so the track time constant with
 * the 200 ohm source and the summing-side switches stays near 0.35 ns.
 xinput_p1 vdd vss inp c1_in_p1 sample1 boot_switch
 xinput_n1 vdd vss inn c1_in_n1 sample1 boot_switch
@@ -16,7 +16,7 @@ xinput_n3 vdd vss inn c1_in_n3 sample3 boot_switch
 
 * mute shorts
 * The input plates sit near 0.55 V, where only a bootstrapped gate conducts at ss cold.
-* Its booster takes about 55 fC from the p plate at turn-on, which moves only the
+* Its booster takes about 80 fC from the p plate at turn-on (0.55 V on 150 fF), which moves only the
 * common mode of the muted sample.
 xmute1 vdd vss c1_in_p1 c1_in_n1 mute_short1 boot_switch
 xmute2 vdd vss c1_in_p2 c1_in_n2 mute_short2 boot_switch
