@@ -8,13 +8,13 @@
 + store clear kick capture
 
 * Every capacitor has its top plate (PLUS) on the summing side, away from the driven nets.
-* C1 is 12.355 um square (230.9 fF), so with the 16 trim units of the reset code it is
+* C1 is 12.275 um square (228.0 fF), so with the drawn trim array at the reset code it is
 * 332.1 fF against 1811.7 fF of C2 and a = 0.8451 at tt.
 * C2 is 34.7 um square, 1811.7 fF.
 
 * path 1, C1
-xc1_p1 c1_sum_p1 c1_in_p1 cap_cmim w=12.355u l=12.355u
-xc1_n1 c1_sum_n1 c1_in_n1 cap_cmim w=12.355u l=12.355u
+xc1_p1 c1_sum_p1 c1_in_p1 cap_cmim w=12.275u l=12.275u
+xc1_n1 c1_sum_n1 c1_in_n1 cap_cmim w=12.275u l=12.275u
 xtrim_p1 c1_in_p1 c1_sum_p1 t0 t1 t2 t3 t4 vss trim_array
 xtrim_n1 c1_in_n1 c1_sum_n1 t0 t1 t2 t3 t4 vss trim_array
 
@@ -60,8 +60,8 @@ xselect_out_p1_1 vdd vss bus_p c2_out_p1_1 select1_1 boot_switch
 xselect_out_n1_1 vdd vss bus_n c2_out_n1_1 select1_1 boot_switch
 
 * path 2, C1
-xc1_p2 c1_sum_p2 c1_in_p2 cap_cmim w=12.355u l=12.355u
-xc1_n2 c1_sum_n2 c1_in_n2 cap_cmim w=12.355u l=12.355u
+xc1_p2 c1_sum_p2 c1_in_p2 cap_cmim w=12.275u l=12.275u
+xc1_n2 c1_sum_n2 c1_in_n2 cap_cmim w=12.275u l=12.275u
 xtrim_p2 c1_in_p2 c1_sum_p2 t0 t1 t2 t3 t4 vss trim_array
 xtrim_n2 c1_in_n2 c1_sum_n2 t0 t1 t2 t3 t4 vss trim_array
 
@@ -105,8 +105,8 @@ xselect_out_p2_1 vdd vss bus_p c2_out_p2_1 select2_1 boot_switch
 xselect_out_n2_1 vdd vss bus_n c2_out_n2_1 select2_1 boot_switch
 
 * path 3, C1
-xc1_p3 c1_sum_p3 c1_in_p3 cap_cmim w=12.355u l=12.355u
-xc1_n3 c1_sum_n3 c1_in_n3 cap_cmim w=12.355u l=12.355u
+xc1_p3 c1_sum_p3 c1_in_p3 cap_cmim w=12.275u l=12.275u
+xc1_n3 c1_sum_n3 c1_in_n3 cap_cmim w=12.275u l=12.275u
 xtrim_p3 c1_in_p3 c1_sum_p3 t0 t1 t2 t3 t4 vss trim_array
 xtrim_n3 c1_in_n3 c1_sum_n3 t0 t1 t2 t3 t4 vss trim_array
 
