@@ -39,10 +39,12 @@ ecm servocm vload average vocm 20
 lservocm servocm xloop.xota.cmfb 1e8
 
 * corner values of the C1 parts and C2 and the temperature for the script
+* The drawn trim array's wiring (12 fF at code 31 on the trim bench at tt) is left out, so
+* kT/C1 reads up to 3% high.
 vmeasure1 measure1 0 dc 0 ac 1
-xmeasure1 measure1 0 cap_cmim w=12.355u l=12.355u
+xmeasure1 measure1 0 cap_cmim w=12.275u l=12.275u
 vmeasureu measureu 0 dc 0 ac 1
-xmeasureu measureu 0 cap_cmim w=2u l=2u
+xmeasureu measureu 0 cap_cmim w=1.96u l=1.96u
 vmeasure2 measure2 0 dc 0 ac 1
 xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 btemperature temperature 0 v = temper

@@ -8,7 +8,8 @@ xbias vdd 0 ibias vsum vocm vkp vkn vtail vcascp vcascn vload bias
 
 * summing-side nMOS, source at vsum, 10 mV across
 * Each copy has the size of the switch it stands for in ip/th3.sp, ip/resonator.sp and
-* ip/trim_array.sp. The buffers copy vsum so the test currents do not load the bias block.
+* ip/trim_array.sp, where bits 2 to 4 have one piece for each half of their units. The
+* buffers copy vsum so the test currents do not load the bias block.
 esource sumcopy 0 vsum 0 1
 edrain sumplus 0 vsum 0 1
 vearly early sumplus 0.01
@@ -24,21 +25,21 @@ xselect select vdd sumcopy 0 sg13_lv_nmos w=8u l=0.13u
 vcapture capture sumplus 0.01
 xcapture capture vdd sumcopy 0 sg13_lv_nmos w=16u l=0.13u
 vtrim0 trim0 sumplus 0.01
-xtrim0 trim0 vdd sumcopy 0 sg13_lv_nmos w=0.3u l=0.13u
+xtrim0 trim0 vdd sumcopy 0 sg13_lv_nmos w=0.15u l=0.13u
 vtrim1 trim1 sumplus 0.01
 xtrim1 trim1 vdd sumcopy 0 sg13_lv_nmos w=0.3u l=0.13u
 vtrim2 trim2 sumplus 0.01
-xtrim2 trim2 vdd sumcopy 0 sg13_lv_nmos w=0.5u l=0.13u
+xtrim2 trim2 vdd sumcopy 0 sg13_lv_nmos w=0.3u l=0.13u
 vtrim3 trim3 sumplus 0.01
-xtrim3 trim3 vdd sumcopy 0 sg13_lv_nmos w=1u l=0.13u
+xtrim3 trim3 vdd sumcopy 0 sg13_lv_nmos w=0.6u l=0.13u
 vtrim4 trim4 sumplus 0.01
-xtrim4 trim4 vdd sumcopy 0 sg13_lv_nmos w=2u l=0.13u
+xtrim4 trim4 vdd sumcopy 0 sg13_lv_nmos w=1.2u l=0.13u
 
 * capacitors at the corner, read by a 1 MHz AC current
 vmeasure1 measure1 0 dc 0 ac 1
-xmeasure1 measure1 0 cap_cmim w=12.355u l=12.355u
+xmeasure1 measure1 0 cap_cmim w=12.275u l=12.275u
 vmeasureu measureu 0 dc 0 ac 1
-xmeasureu measureu 0 cap_cmim w=2u l=2u
+xmeasureu measureu 0 cap_cmim w=1.96u l=1.96u
 vmeasure2 measure2 0 dc 0 ac 1
 xmeasure2 measure2 0 cap_cmim w=34.7u l=34.7u
 
@@ -111,16 +112,17 @@ print ron_boot_low ron_boot_vocm ron_boot_high ron_boot_max
 * so the budgets are 5.37 ns and 5.82 ns. Each path is taken with the largest
 * bootstrapped Ron, its own switches in series and C1 at code 31, and a trim bit with
 * its own switch against its units. The readout figures leave out the OTA, whose own
-* settling is judged by the whole-circuit benches.
-let c1_max = ac1.c1_fixed + 31 * ac1.c_unit
+* settling is judged by the whole-circuit benches. C1 at code 31 adds the drawn trim
+* array's wiring, 12.2 fF on the trim bench at tt.
+let c1_max = ac1.c1_fixed + 31 * ac1.c_unit + 12.2e-15
 let tau_budget_track_ns = 31.2 / 5.81
 let tau_budget_read_ns = 33.8 / 5.81
 let tau_track_ns = 1e9 * (200 + ron_boot_max + op1.ron_track + op1.ron_early) * c1_max
 let tau_trim0_ns = 1e9 * op1.ron_trim0 * ac1.c_unit
 let tau_trim1_ns = 1e9 * op1.ron_trim1 * 2 * ac1.c_unit
-let tau_trim2_ns = 1e9 * op1.ron_trim2 * 4 * ac1.c_unit
-let tau_trim3_ns = 1e9 * op1.ron_trim3 * 8 * ac1.c_unit
-let tau_trim4_ns = 1e9 * op1.ron_trim4 * 16 * ac1.c_unit
+let tau_trim2_ns = 1e9 * op1.ron_trim2 * 2 * ac1.c_unit
+let tau_trim3_ns = 1e9 * op1.ron_trim3 * 4 * ac1.c_unit
+let tau_trim4_ns = 1e9 * op1.ron_trim4 * 8 * ac1.c_unit
 let tau_c1_read_ns = 1e9 * (ron_boot_max + op1.ron_c1_read) * c1_max
 let tau_c2_read_ns = 1e9 * (ron_boot_max + op1.ron_c2_read) * ac1.c2
 let tau_capture_ns = 1e9 * (2 * ron_boot_max + op1.ron_select + op1.ron_capture) * ac1.c2

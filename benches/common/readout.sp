@@ -38,8 +38,8 @@ xdrive_track track read_b vdd vss sg13g2_inv_2
 xdrive_early early phie_b vdd vss sg13g2_inv_4
 
 * C1 with its trim array
-xc1_p c1_sum_p c1_in_p cap_cmim w=12.355u l=12.355u
-xc1_n c1_sum_n c1_in_n cap_cmim w=12.355u l=12.355u
+xc1_p c1_sum_p c1_in_p cap_cmim w=12.275u l=12.275u
+xc1_n c1_sum_n c1_in_n cap_cmim w=12.275u l=12.275u
 xtrim_p c1_in_p c1_sum_p t0 t1 t2 t3 t4 vss trim_array
 xtrim_n c1_in_n c1_sum_n t0 t1 t2 t3 t4 vss trim_array
 
