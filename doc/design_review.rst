@@ -9,8 +9,8 @@ the design does about it, and the test or run that covers it with its result.
 
 A run named ``BENCH at CORNER`` is ``signoff sim signoff/curlew_if.toml BENCH --corner CORNER``,
 as ``make bench BENCH=... CORNER=...`` runs it. Runs from commit ee015d9 on simulate the OTA
-extracted from its layout and the other blocks as schematics, and earlier runs are schematic
-throughout. ``make review`` repeats the
+extracted from its layout, runs from commit d79291e on all four drawn blocks, and the other
+blocks as schematics. Earlier runs are schematic throughout. ``make review`` repeats the
 runs that are not sign-off rows.
 
 Findings of the first review
@@ -100,9 +100,9 @@ Findings of the first review
    * - 10
      - serious
      - A 1 x 1 um trim unit is below the cap_cmim minimum.
-     - 2 x 2 um units, C1 of 230.9 fF fixed plus trim.
-     - trim_array uses w = l = 2 um. ringdown at tt: Q 30.56 at code 8 and 26.48 at
-       code 16.
+     - 1.96 um square units, C1 of 228.0 fF fixed plus trim.
+     - trim_array uses w = l = 1.96 um. ringdown at tt with 2 um units (schematic): Q 30.56
+       at code 8 and 26.48 at code 16.
    * - 11
      - minor
      - Integrating the readout-phase noise over 200 kHz alone misses the folded wideband
@@ -118,9 +118,9 @@ Findings of the first review
    * - 13
      - minor
      - At code 8 a 6.3 fF unit is a 3.1% LSB.
-     - C1 of 230 fF fixed plus trim.
-     - ringdown at codes 8 and 16 at tt: (30.56 - 26.48)/8 codes is 1.9% of Q for each LSB
-       near code 8, against 2.1%.
+     - C1 of 228 fF fixed plus trim.
+     - ``trim_lsb`` at every corner. CI 13, drawn array extracted: 2.04% to 2.05% against
+       2.1%.
    * - 14
      - minor
      - A settling leak makes the two modes decay at different rates.
@@ -425,3 +425,9 @@ tt, ss_cold and ff_hot.
        is 6.36.
      - ``comparator_trip_mismatch`` samples tt only, so the other corners are not sampled.
        The StrongARM's share there is about 1.37 times that at tt.
+   * - 35
+     - serious
+     - Listed parents hid the drawn trim array and switch. Drawn, ss_hot Q fell to 25.01,
+       7.9% under the unchanged model.
+     - Leaf cells only, shielded array, C1 recentred, larger boost capacitor.
+     - ``q_model_agreement``, trim and switch rows. CI 13: 0.40%.

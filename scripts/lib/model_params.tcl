@@ -266,8 +266,10 @@ proc model_params::window_q {radius eighths} {
 # With comparator 0 the comparator deck is left out, and so are comp_ratio and comp_offset,
 # for a bench that holds the search in reset. With readout 0 the block ring-down is left out,
 # which costs as much as the other decks together, and the model reads out with no leak or
-# loss beyond the OTA's gain and with the cubic of the OTA's DC transfer. At tt that ring-down
-# reads a leak and a loss near 0.1%, so a bench of mismatch samples at tt can do without it.
+# loss beyond the OTA's gain and with the cubic of the OTA's DC transfer. With the drawn trim
+# array and bootstrapped switches the ring-down reads a leak of 0.39% at tt, and the model
+# without it reads Q about 2% high (27.95 against 27.37), so the mismatch benches at tt that
+# leave it out carry that error.
 proc model_params::measure {folder header netlist root {comparator 1} {readout 0}} {
     variable decks
     variable cubic_range

@@ -19,53 +19,53 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-"CI 11" is the clean-clone `.ci/run` of commit d55de58 with an empty HOME on 8 cores, the run that every figure below comes from. Every bench with the OTA or the bias block in it simulates both from their extracted layouts (capacitance only, signoff's own extraction), with the other blocks as schematics. comparator_trip, switch_ron and trim hold neither and are schematic. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
+"CI 13" is the clean-clone `.ci/run` of commit 2780b8a with an empty HOME on 8 cores, the run that every figure below comes from. Every bench simulates the four drawn blocks (the OTA, the bias block, the trim array and the bootstrapped switch) from their extracted layouts wherever it holds them (capacitance only, signoff's own extraction). The other devices are schematics: the capacitors and plain switches of the track-and-hold, resonator and comparator around the drawn blocks, and the phase decoder's standard cells. signoff prints a row as met "on the schematic" whenever a schematic block is in its bench. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
 | cal_cycles, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup |
-| q_trimmed, 25.2 to 30.8 | 27.60 | 27.68 | 27.82 | 27.62 | startup |
+| q_trimmed, 25.2 to 30.8 | 27.40 | 27.53 | 27.30 | 27.33 | startup |
 | trimmed code, printed | 16 | 16 | 14 | 15 | startup |
-| q_drift, 25.2 to 30.8 (project row) | 27.27 at 125 C | 27.03 at 125 C | 28.65 at -40 C | 28.22 at -40 C | startup |
-| q_untrimmed at code 16, 25.2 to 30.8 | 27.57 | 27.66 | 27.03 | 27.20 | ringdown |
-| q_fs8 at code 16, printed | 9.364 | 9.364 | 9.166 | 9.177 | ringdown |
-| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.696 | 10.697 | ringdown |
-| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.14 | | | | gain |
-| power_tt, at most 5 mW | 1.47 | | | | gain |
-| pm_differential, at least 60 deg, lower of both loads | 62.3 | 63.1 | 64.8 | 61.8 | dmloop |
-| pm_common_mode, at least 60 deg, lower of both loads | 82.7 | 79.8 | 85.1 | 90.5 | cmloop |
-| ota_dc_gain, at least 50 dB (project row) | 69.8 | 72.7 | 55.5 | 60.6 | dmloop |
-| booster_margin, at least 60 deg (project row) | 62.5 | 62.9 | 68.9 | 60.8 | booster |
-| ota_settling, at most 0.3% (project row) | 0.006 | 0.005 | 0.119 | 0.034 | settling |
-| powerup, at most 2 us | 0.52 | 0.45 | 0.45 | 0.70 | powerup |
-| noise, at most 200 uVrms (an estimate) | 133.0 | | 167.5 | 183.4 | noise |
-| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, schematic |
-| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, schematic |
+| q_drift, 25.2 to 30.8 (project row) | 26.90 at 125 C | 26.58 at 125 C | 28.47 at -40 C | 28.01 at -40 C | startup |
+| q_untrimmed at code 16, 25.2 to 30.8 | 27.33 | 27.50 | 26.58 | 26.87 | ringdown |
+| q_fs8 at code 16, printed | 9.456 | 9.518 | 9.266 | 9.298 | ringdown |
+| f0_untrimmed, 10.6572 to 10.7428 MHz | 10.696 | 10.696 | 10.693 | 10.695 | ringdown |
+| gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.23 | | | | gain |
+| power_tt, at most 5 mW | 1.50 | | | | gain |
+| pm_differential, at least 60 deg, lower of both loads | 63.7 | 64.6 | 65.2 | 62.9 | dmloop |
+| pm_common_mode, at least 60 deg, lower of both loads | 83.4 | 80.8 | 85.6 | 90.6 | cmloop |
+| ota_dc_gain, at least 50 dB (project row) | 69.7 | 72.6 | 55.4 | 60.4 | dmloop |
+| booster_margin, at least 60 deg (project row) | 62.5 | 62.8 | 68.8 | 60.9 | booster |
+| ota_settling, at most 0.3% (project row) | 0.009 | 0.031 | 0.204 | 0.046 | settling |
+| powerup, at most 2 us | 0.52 | 0.42 | 0.45 | 0.70 | powerup |
+| noise, at most 200 uVrms (an estimate) | 128.5 | | 165.4 | 178.4 | noise |
+| comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip |
+| comparator_trip_mismatch, 0.4961 to 0.5175 in every sample (project row) | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip |
 | ota_offset, within 6 mV at 3 sigma (project row) | -3.68 to 3.47 mV | | | | ota_offset |
-| switch_settling, at most 1 (project row) | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, schematic |
-| track_ron, at most 1000 ohm (project row) | 277 | 347 | 375 | 274 | switch_ron, schematic |
-| V1 of the search, budget 0.34 V, printed | 0.333 | 0.316 | 0.317 | 0.355 | startup |
-| output range over the V1 and V2 slots, printed | 0.31 to 0.67 V | 0.29 to 0.65 V | 0.26 to 0.62 V | 0.29 to 0.68 V | startup |
-| q_model_agreement, at most 5% | 0.06 | 0.06 | 0.18 | 0.00 | model |
-| q_fs8 of the model against the ring-down's, printed | 9.296 / 9.364 | 9.319 / 9.364 | 9.246 / 9.166 | 9.280 / 9.177 | model |
-| gain_model, -1.5 to 1.5 dB | -0.15 | -0.12 | -0.37 | -0.26 | model |
-| code found by the model's search, printed | 16 | 16 | 14 | 14 | model |
-| im3, at most 1% (stretch) | 0.26 | 0.27 | 0.62 | 0.54 | model |
-| group_delay, three sections, at most 1 us (stretch) | 0.49 | 0.50 | 0.52 | 0.53 | model |
-| image, at least 50 dB, 8 samples | 58.9 to 77.0 | | | | image, model |
-| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.45 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model |
-| trim_lsb, at most 2.1% (project row) | 2.09 | 2.09 | 2.09 | 2.10 | trim, schematic |
-| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | trim, schematic |
-| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | trim, schematic |
+| switch_settling, at most 1 (project row) | 0.33 | 0.42 | 0.46 | 0.33 | switch_ron |
+| track_ron, at most 1000 ohm (project row) | 283 | 360 | 387 | 276 | switch_ron |
+| V1 of the search, budget 0.34 V, printed | 0.332 | 0.315 | 0.316 | 0.354 | startup |
+| output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.27 to 0.64 V | 0.24 to 0.60 V | 0.22 to 0.67 V | startup |
+| q_model_agreement, at most 5% | 0.16 | 0.05 | 0.40 | 0.02 | model |
+| q_fs8 of the model against the ring-down's, printed | 9.429 / 9.456 | 9.454 / 9.518 | 9.304 / 9.266 | 9.380 / 9.298 | model |
+| gain_model, -1.5 to 1.5 dB | -0.21 | -0.19 | -0.58 | -0.36 | model |
+| code found by the model's search, printed | 16 | 16 | 13 | 14 | model |
+| im3, at most 1% (stretch) | 0.26 | 0.36 | 0.66 | 0.65 | model |
+| group_delay, three sections, at most 1 us (stretch) | 0.50 | 0.51 | 0.54 | 0.53 | model |
+| image, at least 50 dB, 8 samples | 51.6 to 57.6 | | | | image, model |
+| calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.44 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model |
+| trim_lsb, at most 2.1% (project row) | 2.04 | 2.04 | 2.04 | 2.05 | trim |
+| trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.8 / 41.3 | 20.7 / 40.9 | 20.7 / 40.9 | 20.9 / 41.7 | trim |
+| trim_monotonic, no code where C1 falls (project row) | 0 | 0 | 0 | 0 | trim |
 | logic_bench and logic_reset, 0 | 0 and 0 | | | | logic, RTL and routed netlist |
 | flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow |
 | flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow |
 
-The ring-down's two modes split by 1.9% at tt, 1.6% at ss_cold, 1.7% at ss_hot and 1.2% at ff_hot (q against three times q_fs8). The noise row takes C1 at the code that the search finds at each corner, given by hand in the bench's post command, because benches share no results. CI 11 ran it with code 15 at tt and 14 at ff_hot, where the search found 16 and 15. The codes were then set to the search's, and the noise bench at tt and ff_hot gave the same 133.0 and 183.4 uV.
+The ring-down's two modes split by 3.8% at tt, ss_cold and ff_hot and 4.6% at ss_hot (q against three times q_fs8), against 1.2% to 1.9% while the trim array and bootstrapped switch were simulated as schematics. The noise row takes C1 at the code that the search finds at each corner, given by hand in the bench's post command, because benches share no results. Those codes (16, 16, 14 and 15) are the ones that the search found in CI 13.
 
 ## CI run
 
-CI 11 (commit d55de58) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 32.2 minutes on 8 cores and 223.6 CPU-minutes of user time, and the section's `signoff run` 29.6 minutes and 220.1 CPU-minutes. Every bench finished within 15 minutes at every corner, the longest being startup at 13.6 to 14.6 minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). CI 12, a clean-clone run of commit 067f277 (CI 11's circuits, with the noise bench's codes set to the search's and the documents brought up to date), was green too, with every figure equal to CI 11's. It took 35.6 minutes and 248.0 CPU-minutes, and there startup took 15.2 to 16.6 minutes a corner and gain 15.2 minutes, over the 15-minute bench limit, so bench_time is on signoff/pending as well. CI 10, on commit 71a575c, failed only because the ring-down deck found no operating point at ss_cold with the wider input pair, which the bias nodesets mend (doc/failures/ringdown-slow-cold-bcs-operating-point.md).
+CI 13 (commit 2780b8a) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 34.8 minutes on 8 cores and 244.3 CPU-minutes of user time, and the section's `signoff run` 31.7 minutes and 238.6 CPU-minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). Taken from the times of the files in each run folder, startup took 14.7 to 15.6 minutes a corner and gain 14.2 minutes, so the start-up bench is still over the 15-minute bench limit at three corners and bench_time stays on signoff/pending as well. Every deck's operating point was read from its ngspice notes. At ss_cold the ring-down deck (in the ringdown and model benches), the model's readout ring-down and the settling deck reached theirs only through ngspice's transient fallback, as did 6 of the 8 samples of the image bench's path deck. Both stand on signoff/pending.
 
 ## Layout
 
@@ -78,31 +78,31 @@ Matching is drawn where the offset and the common mode depend on it:
 - The nMOS loads are interleaved A B B A A B B A in one band, and the nMOS and pMOS cascodes in two bands of A B B A each, so that each pair shares its centroid. Each pMOS cascode piece sits in the well of its own source.
 - The CMFB sense capacitors sit side by side at equal size, as do the refresh capacitors.
 - In the bias block the seven 10 uA sinks are interdigitated, with two vsum sinks either side of the reference and dummies at both ends. The reference string's four rppd pieces stand side by side at equal width. Magic writes rppd without the EXTBlock layer, so scripts/layout_extblock.py adds it in KLayout.
-- In the trim array the 31 units of 2 x 2 um stand in two rows on one bottom-plate sheet. Bits 4 to 1 share the array's centre, bit 0 sits next to it, and a column of dummies closes each end. The switches stand under the middle of the array, so no switched node is longer than its bit's spread.
-- In the bootstrapped switch the charger and the top switch, whose bulk is the boosted node, sit in an n-well of their own.
+- In the trim array the 31 units of 1.96 um square stand in two rows on one bottom-plate sheet, every column holding one bit. Bits 4, 3 and 2 take column groups mirrored about the middle, bits 1 and 0 sit in the middle columns, and dummies close both ends. A grounded TopMetal1 shield stands between every two columns of different bits, because an off bit's top plate would otherwise couple to an on neighbour, which sits at the summing plate, and make the small bits look larger than they are. Each group of columns has its own switch piece under it, 0.15 um wide for every unit it serves, and the two halves of bits 2 to 4 are joined by metal4 ties over the array.
+- In the bootstrapped switch the charger and the top switch, whose bulk is the boosted node, sit in an n-well of their own. The devices on the boosted node stand at the ends of their bands, and its tracks run only beside nets that rise with it, so that its wiring does not pull against the boost.
 
 The simulated netlist is signoff's own capacitance-only extraction, in which Magic makes every gate finger a device of its own. That makes each whole-section deck about 17% slower than with the schematic OTA, and a netlist with the fingers merged back moved the loop bandwidths by 3 to 6%, so it is not used (doc/failures/ci-cpu-time-extracted-ota.md).
 
 | Block | Drawn area | Extracted wiring | Where it is simulated extracted |
 |---|---|---|---|
-| ota | 15,698 um2 | 1,906 fF | both configurations |
+| ota | 15,698 um2 | 1,924 fF | both configurations |
 | bias | 24,628 um2 | 551 fF | both configurations |
-| trim_array | 1,893 um2 | 91 fF | the ota configuration's loop deck |
-| boot_switch | 1,464 um2 | 81 fF | the ota configuration's loop deck |
+| trim_array | 2,626 um2 | 144 fF | both configurations |
+| boot_switch | 1,518 um2 | 79 fF | both configurations |
 
-Areas are those that signoff reports, and the wiring figures are from `signoff run signoff/ota.toml` on the layout branch's last commit (738a460). In CI 11 drc, lvs and pex passed on all four blocks, and lvs refused the planted layout fault (tests/faults/layout_pair_gates_swapped.patch, which swaps the gates of two input-pair pieces). doc/ota_layout.png (`make layout-png`) and doc/trim_array_layout.png are drawn by scripts/layout_png.py from the GDS files.
+Areas and wiring are those that `signoff run signoff/ota.toml` reported in CI 13. There drc, lvs and pex passed on all four blocks, and lvs refused the planted layout fault (tests/faults/layout_pair_gates_swapped.patch, which swaps the gates of two input-pair pieces). doc/ota_layout.png (`make layout-png`) and doc/trim_array_layout.png are drawn by scripts/layout_png.py from the GDS files.
 
-The section's configuration lists the resonator as a cell, so the whole-section decks still simulate the trim array and the bootstrapped switches inside it as schematics. A copy that included the resonator as a deck instead read the untrimmed Q at tt as 26.25 with both blocks extracted, against 27.61 with their schematics, mostly from the wiring on the trim array's switched nodes (doc/failures/trim_array-layout-wiring.md). The search trims that out, but the section's rows do not show it yet.
+The section's configuration lists only leaf blocks as cells, and the decks include the track-and-hold, resonator and comparator around them, so every trim array and bootstrapped switch of the section is simulated from its layout. The trim array's wiring adds about 14 fF to C1 at code 16, so the fixed part of C1 is 228.0 fF (12.275 um square), and C1 at code 16 is 332.1 fF at tt on the trim bench as on the schematic. Without the shields the drawn array missed trim_lsb and trim_range_down, and the first switch layout lost a fifth of its boost to the wiring on its gate node (doc/failures/trim_array-layout-wiring.md, doc/failures/boot_switch-layout-boost.md).
 
 ## Mismatch
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 11 (schematic). The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
+The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 13. The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
 
-The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 11). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
+The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 13). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA, with the trim array and bootstrapped switch as schematics), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
 
-`make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d55de58, the circuits of CI 11, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes and 101 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
+`make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d55de58, before the trim array and bootstrapped switch were simulated from their layouts, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes and 101 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ With the 32 um input pair the same run (commit d62d041) trimmed to 27.58 to 28.6
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at five crossings of the specification's ranges that the signed-off corners leave out (review/crossings.toml). It ran on commit afcb281, with the wider input pair and the OTA and bias block extracted, four runs at once, in 18.3 minutes. The comparator bench started after the merge of commit 71a575c's bench changes, which alter only how its bisection sets V2.
+`make crossings` runs each block's shortest bench once at five crossings of the specification's ranges that the signed-off corners leave out (review/crossings.toml). It ran on commit afcb281, with the wider input pair and the OTA and bias block extracted and the trim array and bootstrapped switch as schematics, four runs at once, in 18.3 minutes. The comparator bench started after the merge of commit 71a575c's bench changes, which alter only how its bisection sets V2.
 
 | Crossing | process, supply, temperature, passives | dmloop pm / DC gain | cmloop pm | comparator trip, droop | switch_settling / boot Ron | powerup settle | ringdown q, f0 |
 |---|---|---|---|---|---|---|---|
@@ -132,20 +132,20 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 
 | Term | Share of Q | This design | Source |
 |---|---|---|---|
-| SAR quantisation, half an LSB near code 8 | 1.0% | 0.95% | ringdown at codes 8 and 16, tt (doc/design_review.rst, row 13) |
-| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 11) | comparator_trip, 30 samples (above) |
-| OTA offset through the ring-down, 0.27 Vos | 1.3% | 0.8% (-3.68 to 3.47 mV at 3 sigma, CI 11) | ota_offset, 30 samples (above) |
+| SAR quantisation, half an LSB near code 8 | 1.0% | 1.02% (trim_lsb 2.04%) | trim, C1 by code, CI 13 |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 13) | comparator_trip, 30 samples (above) |
+| OTA offset through the ring-down, 0.27 Vos | 1.3% | 0.8% (-3.68 to 3.47 mV at 3 sigma, CI 13) | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
 | comparator node droop over 16 slots at ff_hot | 0.5% | 0.16 mV of droop against 0.5 mV (0.21 mV at ss_hot) | comparator, commit bf1a4e3 |
 | noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
 | kick and charge injection | 1.0% | inside the trimmed-Q figures | startup |
-| settling leak between the two modes | 1.1% | 1.2% at ff_hot to 1.9% at tt | ringdown, q against 3 q_fs8, CI 11 |
+| settling leak between the two modes | 1.1% | 3.8% at tt to 4.6% at ss_hot | ringdown, q against 3 q_fs8, CI 13 |
 | ring-down measurement | 0.5% | within 0.04% on known answers | tests/test_measurements.tcl |
 | simulator tolerance of the whole-section decks | 1.0% (added) | Q reads 0.47% low against reltol 1e-4 | ringdown at tt, doc/failures/section-bench-run-time.md |
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 1.2% to 1.9% over the corners, is over its 1.1% share as well. At tt it was 1.0% with the 32 um input pair in CI 9. The cause of the rise has not been analysed. The whole-section mismatch run shows what the budget guards in fact: its eight samples trimmed to 27.57 to 28.58.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 3.8% to 4.6% over the corners, is far over its 1.1% share. It was 1.0% at tt with the 32 um input pair in CI 9 and 1.2% to 1.9% in CI 11, before the trim array and bootstrapped switch were simulated from their layouts. The model's block ring-down reads a one-slot leak of 0.36% to 0.62% against about 0.1% at tt before. The cause has not been analysed. The search trims the split out with the rest, and the four corners trimmed to 27.30 to 27.53 in CI 13. The whole-section mismatch run of commit d55de58 trimmed its eight samples to 27.57 to 28.58.
 
 ## Running
 
@@ -182,9 +182,9 @@ In ngspice the analog section is `curlew_if` (ip/curlew_if.sp) with the search l
 | File | Block |
 |---|---|
 | ip/th3.sp | three-path track-and-hold, one bootstrapped input switch and booster per path and side, mute by shorting the p and n input plates, one nMOS early switch per side to vsum |
-| ip/resonator.sp | C1 of 230.9 fF plus trim per path and side, six C2 banks of 1.81 pF per side, nMOS summing-side switches, bootstrapped output-side switches, a capture bus per side with store, clear (quench) and kick switches and its own phie-timed switch to vsum |
-| ip/trim_array.sp | binary 5-bit array of 2 x 2 um cap_cmim units, switched on the summing plate |
-| ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd |
+| ip/resonator.sp | C1 of 228.0 fF plus trim per path and side (332.1 fF at code 16 with the drawn array), six C2 banks of 1.81 pF per side, nMOS summing-side switches, bootstrapped output-side switches, a capture bus per side with store, clear (quench) and kick switches and its own phie-timed switch to vsum |
+| ip/trim_array.sp | binary 5-bit array of 1.96 um square cap_cmim units, switched on the summing plate, one switch piece for each half of bits 2 to 4 |
+| ip/boot_switch.sp | bootstrapped nMOS switch, gate at the source voltage plus vdd from a 150 fF boost capacitor |
 | ip/ota.sp | pMOS-input telescopic OTA with switched-capacitor CMFB, both cascode pairs gain-boosted by a folded-cascode booster for each side, 0.2 pF on each output |
 | layout/*.tcl | the layouts of the OTA, the bias block, the trim array and the bootstrapped switch in Magic, from the kit's device generators, with their shared drawing procedures in layout/draw.tcl |
 | ip/bias.sp | OTA references, vsum that follows the pMOS threshold, vocm and the kick taps from an rppd string, reservoir capacitors |
@@ -205,8 +205,14 @@ The gain is the steady amplitude of the output samples at phie fall over that of
 
 The startup bench is a command (scripts/startup.tcl). It runs the search deck with signoff's corner header and cell netlist, reads the code that the search found, and then runs the ring-down deck with that code at the other end of the temperature range: 125 C after a search at tt or a cold corner, -40 C after a hot one. That ring-down gives q_drift, so each corner searches once. tests/test_startup.tcl checks how the command builds its decks and reads the code.
 
-The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner with the OTA extracted (14 at tt, ss_hot and ff_hot and 16 at ss_cold, in the start-up runs of doc/failures/search-deck-mismatch-stall.md), given in the bench's post command. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
+The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner (16 at tt and ss_cold, 14 at ss_hot and 15 at ff_hot in CI 13), given in the bench's post command, from the capacitor parts without the trim array's wiring, which makes kT/C1 read up to 3% high. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
 
 ## Open items
 
-signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 11. Not met: CI's wall time and CPU time, the bench time of startup and gain in CI 12, the simulator tolerance against the Q budget, and the image bench's path deck, whose operating point comes from ngspice's transient fallback (doc/failures/image-paths-operating-point.md). The split between the two modes and the thin differential margin at the crossings (60.2 degrees at slow_cold_bcs) are watched but judged by no row. The section's rows still simulate the drawn trim array and bootstrapped switch as schematics (Layout, above). The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch and tests/faults/trim_unit_wrong_plate.patch, which moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.
+signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 13. Not met: CI's wall time and CPU time, the bench time of startup, the simulator tolerance against the Q budget, and the operating points of the image bench's path deck and of three decks at ss_cold, which come from ngspice's transient fallback (doc/failures/image-paths-operating-point.md, doc/failures/trim_array-layout-wiring.md). Watched but judged by no row:
+- The split between the two modes, 3.8% to 4.6% since the trim array and bootstrapped switch are simulated from their layouts (Q budget, above).
+- The image rejection, whose worst sample fell from 58.9 to 51.6 dB with the drawn blocks. Without mismatch, the image bench at tt reads 68.5 dB with the trim array and switch as schematics (commit db6c339) and 53.8 dB with the drawn ones, because path 1's C1 then reads 0.4% to 0.7% above the other two in the path deck. The cause has not been found.
+- The image and calibration benches leave the model's block ring-down out, so their model reads Q about 2% high at tt (scripts/lib/model_params.tcl).
+- The thin differential margin at the crossings (60.2 degrees at slow_cold_bcs, run before the drawn trim array and switch were simulated).
+
+The four planted faults are in: two in circuits (tests/faults/comparator_divider_swap.patch, and tests/faults/trim_gates_crossed.patch, which crosses two trim bits in the schematic and the layout and moves the trim bench's C1 by code), one in the layout (tests/faults/layout_pair_gates_swapped.patch) and one in the logic (tests/faults/logic_v2_late.patch). doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures/ keeps a note on each design failure met so far.

@@ -56,45 +56,45 @@ While rst_n is low the code is 16 and the section filters. Once rst_n rises the 
 
 ## Performance
 
-Every figure below is from "CI 11", the clean-clone CI run of commit d55de58 named in the README. "Extracted" means that the run simulates the drawn OTA and bias block from their extracted layouts (capacitance only) with every other block as a schematic. "Schematic" means neither drawn block is in the deck. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
+Every figure below is from "CI 13", the clean-clone CI run of commit 2780b8a named in the README. "Extracted" means that the run simulates the four drawn blocks (OTA, bias block, trim array and bootstrapped switch) from their extracted layouts (capacitance only) wherever its deck holds them, with every other device as a schematic. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
 | search length, at most 128 cycles | 107.06 | 107.06 | 107.06 | 107.06 | startup, extracted |
-| Q after trim, 25.2 to 30.8 | 27.60 | 27.68 | 27.82 | 27.62 | startup, extracted |
+| Q after trim, 25.2 to 30.8 | 27.40 | 27.53 | 27.30 | 27.33 | startup, extracted |
 | code found | 16 | 16 | 14 | 15 | startup, extracted |
-| Q at the other temperature extreme with that code, 25.2 to 30.8 | 27.27 | 27.03 | 28.65 | 28.22 | startup, extracted |
-| Q before trim at code 16, printed | 27.57 | 27.66 | 27.03 | 27.20 | ringdown, extracted |
-| f0 before trim, 10.6572 to 10.7428 MHz | 10.698 | 10.698 | 10.696 | 10.697 | ringdown, extracted |
-| centre gain after trim, -1.5 to 1.5 dB | -0.14 | | | | gain, extracted |
-| centre gain after trim, -1.5 to 1.5 dB | -0.15 | -0.12 | -0.37 | -0.26 | model |
-| supply power, at most 5 mW | 1.47 | | | | gain, extracted |
-| differential loop phase margin, at least 60 deg | 62.3 | 63.1 | 64.8 | 61.8 | dmloop, extracted |
-| common-mode loop phase margin, at least 60 deg | 82.7 | 79.8 | 85.1 | 90.5 | cmloop, extracted |
-| cascode booster loops' phase margin, at least 60 deg | 62.5 | 62.9 | 68.9 | 60.8 | booster, extracted |
-| OTA DC gain, at least 50 dB | 69.8 | 72.7 | 55.5 | 60.6 | dmloop, extracted |
-| readout step still to come at the end of its slot, at most 0.3% | 0.006 | 0.005 | 0.119 | 0.034 | settling, extracted |
-| power-up settling, at most 2 us | 0.52 | 0.45 | 0.45 | 0.70 | powerup, extracted |
-| output noise over 200 kHz, at most 200 uVrms (an estimate) | 133.0 | | 167.5 | 183.4 | noise, extracted |
-| image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 58.9 to 77.0 | | | | image, model with paths from a mismatch run on schematics |
-| model Q against the transistor ring-down at code 16, at most 5% | 0.06 | 0.06 | 0.18 | 0.00 | model against ringdown, extracted |
-| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.27 | 0.62 | 0.54 | model |
-| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.49 | 0.50 | 0.52 | 0.53 | model |
-| trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.45 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
-| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | 27.57 to 28.58 (codes 14 to 16) | | | | make mismatch, commit d55de58, extracted |
-| OTA offset, within 6 mV at 3 sigma, 30 samples | -3.68 to 3.47 mV | | | -5.33 to 5.10 mV (outside CI, commit 4e3c28c) | ota_offset, extracted |
-| comparator trip ratio, 0.4961 to 0.5175 | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, schematic |
-| comparator trip ratio under mismatch, 30 samples | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, schematic |
-| trim LSB at code 8, at most 2.1% of Q | 2.09 | 2.09 | 2.09 | 2.10 | trim, C1 by code on schematics |
-| trim range below and above code 16, at least 20% and 40% | 20.5 / 40.3 | 20.4 / 40.1 | 20.4 / 40.1 | 20.5 / 40.5 | trim, C1 by code on schematics |
-| switch settling against its budget, at most 1 | 0.33 | 0.41 | 0.45 | 0.33 | switch_ron, schematic |
-| bootstrapped switch on-resistance, at most 1000 ohm | 277 | 347 | 375 | 274 | switch_ron, schematic |
+| Q at the other temperature extreme with that code, 25.2 to 30.8 | 26.90 | 26.58 | 28.47 | 28.01 | startup, extracted |
+| Q before trim at code 16, printed | 27.33 | 27.50 | 26.58 | 26.87 | ringdown, extracted |
+| f0 before trim, 10.6572 to 10.7428 MHz | 10.696 | 10.696 | 10.693 | 10.695 | ringdown, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | -0.23 | | | | gain, extracted |
+| centre gain after trim, -1.5 to 1.5 dB | -0.21 | -0.19 | -0.58 | -0.36 | model |
+| supply power, at most 5 mW | 1.50 | | | | gain, extracted |
+| differential loop phase margin, at least 60 deg | 63.7 | 64.6 | 65.2 | 62.9 | dmloop, extracted |
+| common-mode loop phase margin, at least 60 deg | 83.4 | 80.8 | 85.6 | 90.6 | cmloop, extracted |
+| cascode booster loops' phase margin, at least 60 deg | 62.5 | 62.8 | 68.8 | 60.9 | booster, extracted |
+| OTA DC gain, at least 50 dB | 69.7 | 72.6 | 55.4 | 60.4 | dmloop, extracted |
+| readout step still to come at the end of its slot, at most 0.3% | 0.009 | 0.031 | 0.204 | 0.046 | settling, extracted |
+| power-up settling, at most 2 us | 0.52 | 0.42 | 0.45 | 0.70 | powerup, extracted |
+| output noise over 200 kHz, at most 200 uVrms (an estimate) | 128.5 | | 165.4 | 178.4 | noise, extracted |
+| image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 51.6 to 57.6 | | | | image, model with paths from an extracted mismatch run |
+| model Q against the transistor ring-down at code 16, at most 5% | 0.16 | 0.05 | 0.40 | 0.02 | model against ringdown, extracted |
+| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.36 | 0.66 | 0.65 | model |
+| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.50 | 0.51 | 0.54 | 0.53 | model |
+| trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.44 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
+| trimmed Q of the whole section under mismatch, 8 samples (outside CI) | 27.57 to 28.58 (codes 14 to 16) | | | | make mismatch, commit d55de58, OTA and bias extracted, trim array and switch schematic |
+| OTA offset, within 6 mV at 3 sigma, 30 samples | -3.68 to 3.47 mV | | | -5.33 to 5.10 mV (outside CI, commit 4e3c28c, trim array and switch schematic) | ota_offset, extracted |
+| comparator trip ratio, 0.4961 to 0.5175 | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip, extracted |
+| comparator trip ratio under mismatch, 30 samples | 0.4996 to 0.5102, none of 30 outside | | | | comparator_trip, extracted |
+| trim LSB at code 8, at most 2.1% of Q | 2.04 | 2.04 | 2.04 | 2.05 | trim, C1 by code, extracted |
+| trim range below and above code 16, at least 20% and 40% | 20.8 / 41.3 | 20.7 / 40.9 | 20.7 / 40.9 | 20.9 / 41.7 | trim, C1 by code, extracted |
+| switch settling against its budget, at most 1 | 0.33 | 0.42 | 0.46 | 0.33 | switch_ron, extracted |
+| bootstrapped switch on-resistance, at most 1000 ohm | 283 | 360 | 387 | 276 | switch_ron, extracted |
 
-The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 11): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
+The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 13): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
 
 ## Curves
 
-The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 11, the run of the table above.
+The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 13, the run of the table above.
 
 ![Model response](plots/response.png)
 
@@ -106,7 +106,7 @@ The ring-down after the search at each corner, extracted. The kick excites both 
 
 ![Q against trim code](plots/q_code.png)
 
-Q against trim code from the capacitor ratio of C1 by code (model bench), with the transistor ring-downs at code 16 and after the search. The band is 25.2 to 30.8. The transistor points sit 1.5 to 5% below the ratio, which is the OTA's loss per pass.
+Q against trim code from the capacitor ratio of C1 by code (model bench), with the transistor ring-downs at code 16 and after the search. The band is 25.2 to 30.8. The transistor points sit 2 to 6% below the ratio, from the OTA's loss per pass and the readout's one-slot leak.
 
 ![OTA loop gain](plots/ota_loop.png)
 
@@ -114,20 +114,21 @@ The OTA's differential loop gain and phase in the readout configuration at each 
 
 ![OTA layout](ota_layout.png)
 
-The drawn OTA, 15,698 um2 of drawn area (CI 11).
+The drawn OTA, 15,698 um2 of drawn area (CI 13).
 
 ![Trim array layout](trim_array_layout.png)
 
-The drawn damping trim array, 1,893 um2 (CI 11).
+The drawn damping trim array, 2,626 um2 (CI 13), with a grounded TopMetal1 shield between every two columns of different bits.
 
 ## The model
 
 model/curlew_if.sv is a real-number SystemVerilog model of one section with the ports of the SPICE cell (less supplies and ibias), for a chip-level testbench in Icarus. It takes the phases, the search logic's controls and a real differential input, and gives the output and the comparator's decision. Each instance reads a parameter file (the PARAMS parameter or `+curlew_if_params=PATH`) with C1 by code, each path's C1 and C2 banks and sampling instant, the summing-node capacitance, the OTA's gain, settling leak, offset and cubic, the kick, vocm and the comparator's ratio and offset. The model bench writes that file from block simulations at its corner (scripts/lib/model_params.tcl). Drive the input in steps of 0.1 ns or finer, because the model interpolates it to each path's sampling instant.
 
-The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.2% of the transistors' at every corner in CI 11.
+The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.4% of the transistors' at every corner in CI 13. The image and calibration benches leave the block ring-down out to save time, and their model then reads Q about 2% high at tt.
 
 ## Not met
 
-- CI's wall time and CPU time and the bench time of startup and gain (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
+- CI's wall time and CPU time and the bench time of startup (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
+- The operating points of the image bench's path deck and of the ring-down, readout ring-down and settling decks at ss_cold, which come from ngspice's transient fallback (README, CI run).
 
 The calibration row under mismatch has only four samples, to keep CI's CPU time down, so it shows the offsets at work rather than a yield.
