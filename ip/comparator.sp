@@ -122,8 +122,9 @@ xrstp xp rstx vrst vss sg13_lv_nmos w=16u l=0.13u
 xrstn xn rstx vrst vss sg13_lv_nmos w=16u l=0.13u
 
 * evaluation window
-* The flop samples sv2 on the phie rise, mid-slot, and the window runs from the phie fall of the
-* V2 slot to the next phie rise, so no edge of the search logic races the latch clock.
+* The flop samples sv2 on the phie rise at the start of the slot, and the window runs from the
+* phie fall 3 ns before the V2 slot ends to the next phie rise, so no edge of the search logic
+* races the latch clock.
 xphin phien phie vdd vss sg13g2_inv_1
 xarm armed armedb phie sv2 ready vdd vss sg13g2_dfrbp_1
 xclk clkbi armed phien vdd vss sg13g2_nand2_1

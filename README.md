@@ -166,10 +166,10 @@ Run the tests, then `signoff run` on every configuration in signoff/, as CI does
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| inp, inn | input | differential input, common mode near the previous section's vocm |
+| inp, inn | input | differential input, common mode 0.55 V |
 | outp, outn | output | differential output, held for a slot, drives the next section's C1 |
 | phi1, phi2, phi3 | input | non-overlapping path phases, 9.51 MHz, one slot high |
-| phie | input | early phase at 28.53 MHz, falls 3 ns before each slot ends |
+| phie | input | early phase at 28.53 MHz, rises with each path phase at the start of the slot and falls 3 ns before the slot ends; a later rise shortens the output's settling and is not supported |
 | ibias | input | 10 uA into the pin |
 | rst_n | input | low holds code 16 and lets the section filter untrimmed |
 | done | output | high once the search has finished and the input is connected |

@@ -27,10 +27,10 @@ The section has a second passband at fs/8 and images of f0 around multiples of f
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| inp, inn | input | differential input, common mode near 0.55 V (the previous section's vocm) |
+| inp, inn | input | differential input, common mode 0.55 V |
 | outp, outn | output | differential output around vocm (0.40 vdd), held for a slot, drives the next section's C1 |
 | phi1, phi2, phi3 | input | non-overlapping path phases, 9.51 MHz, one slot high with 0.5 ns gaps |
-| phie | input | early phase at 28.53 MHz, falls 3 ns before each slot ends |
+| phie | input | early phase at 28.53 MHz, rises with each path phase at the start of the slot and falls 3 ns before the slot ends; a later rise shortens the output's settling and is not supported |
 | ibias | input | 10 uA into the pin |
 | rst_n | input | low holds code 16 and lets the section filter untrimmed |
 | done | output | high once the search has finished and the input is connected |
@@ -44,7 +44,8 @@ The section has a second passband at fs/8 and images of f0 around multiples of f
 | temperature | -40 to 125 C |
 | sample clock | 28.53 MHz, edges of 0.2 ns through 100 ohm |
 | bias current | 10 uA |
-| input | differential, from a source of 200 ohm or less, common mode near 0.55 V |
+| input | differential, from a source of 200 ohm or less, common mode 0.55 V, the level every bench drives; the 0.46 to 0.50 V of a previous section of this kind (its vocm, 0.40 vdd) was not run |
+| early phase | phie rises with each path phase at the start of the slot, 0.5 ns after the slot begins, and falls 3 ns before the slot ends; a later rise shortens the output's settling and is not supported |
 | load | the next section's track-and-hold and C1 (about 331 fF per path and side) |
 | signal | 0.52 V differential peak at the output at ss, 1.14 V and -40 C |
 
