@@ -6,7 +6,11 @@ Curlew-IF path gain and sampling instant: track-and-hold and resonator paths wit
 
 * KLU as in the whole-section decks. At reltol 1e-4 a sample took three times as long and
 * the operating point failed outright in one of eight samples.
-.option klu reltol=1e-3 chgtol=1e-14
+* The capacitor plates behind open switches are set at DC by leakage alone. With the default
+* DC iteration limit itl1 of 100, 6 of the 8 samples reached their operating point only
+* through ngspice's transient fallback. With 1000 one sample still did, and with 3000 all 8
+* converge by dynamic gmin stepping.
+.option klu reltol=1e-3 chgtol=1e-14 itl1=3000
 
 * logic inputs idle and the reset code, through the section's own logic-input buffers
 vidle lg_idle 0 0

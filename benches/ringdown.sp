@@ -7,7 +7,11 @@ Curlew-IF ring-down at a fixed damping code (reset code 16), logic held in reset
 
 * A ring-down at -40 C with code 14 at ss stopped on a clock edge with chgtol 1e-14, so this
 * deck lowers it again, as the power-up deck does.
-.option chgtol=3e-15
+* At t = 0 every path phase is low, so the OTA has no feedback at DC and its outputs rest at a
+* rail. With the default DC iteration limit itl1 of 100 ngspice found that point at ss_cold
+* only through its transient fallback. With 500 it converges by dynamic gmin stepping at every
+* corner, at the same point as before where it already converged.
+.option chgtol=3e-15 itl1=500
 
 * The search logic holds the code while reset is low, so the bench drives the code
 * and the idle controls through the section's own logic-input buffers.

@@ -104,7 +104,11 @@ rbridge_next_early_n xloop.next_early_n vsum 1e9
 * chgtol is that of the whole-section decks, which cross the booster edges with it.
 * With the default solver the first time step was cut to below 1e-16 s at every corner,
 * and KLU starts each corner at 1e-13 s.
-.option method=gear reltol=2e-4 chgtol=3e-15 klu
+* itl2 lets each gmin step take up to 500 Newton iterations in place of 50. With the default
+* ss_cold reached its operating point only through ngspice's transient fallback, which left
+* the outputs 0.45 V apart; raising itl1 instead did not help. The other corners converge by
+* source stepping at the same point as before.
+.option method=gear reltol=2e-4 chgtol=3e-15 klu itl2=500
 
 .control
 set num_threads=1

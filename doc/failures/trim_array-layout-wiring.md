@@ -35,4 +35,4 @@ The planted trim fault used to change one unit of the schematic, which no longer
 CI 13 (commit 2780b8a) met every row with both blocks drawn, and showed three effects that no row judges:
 - The split between the two modes rose from 1.2% to 1.9% (CI 11) to 3.8% to 4.6%, and the model's block ring-down reads a one-slot leak of 0.36% to 0.62%.
 - The image bench's worst sample fell from 58.9 to 51.6 dB. Without mismatch (`signoff sim ... image --corner tt --samples 0`) it reads 68.5 dB on commit db6c339 (both blocks schematic), 55.6 dB on commit d79291e (both drawn, first switch layout), 57.5 dB on commit 3d97bff (switch wiring cut, 8 um boost capacitor) and 53.8 dB on the circuits of CI 13. With the drawn blocks path 1's C1 reads 0.4% to 0.7% above the other two in the path deck, and the fit residual rises from 0.0006 to 0.005. The cause has not been found.
-- At ss_cold the ring-down deck, the model's readout ring-down and the settling deck reach their operating points only through ngspice's transient fallback, as the image path deck does in 6 of its 8 samples. Their figures are in line with the other corners.
+- At ss_cold the ring-down deck, the model's readout ring-down and the settling deck reached their operating points only through ngspice's transient fallback, as the image path deck did in 6 of its 8 samples. This is mended by iteration limits in those decks (doc/failures/ss-cold-operating-point.md).
