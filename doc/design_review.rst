@@ -119,7 +119,7 @@ Findings of the first review
      - minor
      - At code 8 a 6.3 fF unit is a 3.1% LSB.
      - C1 of 228 fF fixed plus trim.
-     - ``trim_lsb`` at every corner. CI 13, drawn array extracted: 2.04% to 2.05% against
+     - ``trim_lsb`` at every corner. CI 15, drawn array extracted: 2.04% to 2.05% against
        2.1%.
    * - 14
      - minor
@@ -430,4 +430,4 @@ tt, ss_cold and ff_hot.
      - Listed parents hid the drawn trim array and switch. Drawn, ss_hot Q fell to 25.01,
        7.9% under the unchanged model.
      - Leaf cells only, shielded array, C1 recentred, larger boost capacitor.
-     - ``q_model_agreement``, trim and switch rows. CI 13: 0.40%.
+     - ``q_model_agreement``, trim and switch rows. CI 15: 0.40%.

@@ -19,7 +19,7 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 
 ## Results
 
-"CI 13" is the clean-clone `.ci/run` of commit 2780b8a with an empty HOME on 8 cores, the run that every figure below comes from. Every bench simulates the four drawn blocks (the OTA, the bias block, the trim array and the bootstrapped switch) from their extracted layouts wherever it holds them (capacitance only, signoff's own extraction). The other devices are schematics: the capacitors and plain switches of the track-and-hold, resonator and comparator around the drawn blocks, and the phase decoder's standard cells. signoff prints a row as met "on the schematic" whenever a schematic block is in its bench. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
+"CI 15" is the clean-clone `.ci/run` of commit 24b4422 with an empty HOME on 8 cores, the run that every figure below comes from. Every bench simulates the four drawn blocks (the OTA, the bias block, the trim array and the bootstrapped switch) from their extracted layouts wherever it holds them (capacitance only, signoff's own extraction). The other devices are schematics: the capacitors and plain switches of the track-and-hold, resonator and comparator around the drawn blocks, and the phase decoder's standard cells. signoff prints a row as met "on the schematic" whenever a schematic block is in its bench. Rows marked "model" come from the real-number model (model/curlew_if.sv), whose parameters the same run takes from block simulations at the same corner. The whole-section decks run with KLU, reltol 2e-3 and chgtol 1e-14 (benches/common/transient.sp), the power-up and ring-down decks with chgtol 3e-15, and the search decks with xtrtol 2 (doc/failures/search-deck-mismatch-stall.md). The datasheet (doc/datasheet.md) gathers these figures for a designer who uses the section.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -27,8 +27,8 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 | q_trimmed, 25.2 to 30.8 | 27.40 | 27.53 | 27.30 | 27.33 | startup |
 | trimmed code, printed | 16 | 16 | 14 | 15 | startup |
 | q_drift, 25.2 to 30.8 (project row) | 26.90 at 125 C | 26.58 at 125 C | 28.47 at -40 C | 28.01 at -40 C | startup |
-| q_untrimmed at code 16, 25.2 to 30.8 | 27.33 | 27.50 | 26.58 | 26.87 | ringdown |
-| q_fs8 at code 16, printed | 9.456 | 9.518 | 9.266 | 9.298 | ringdown |
+| q_untrimmed at code 16, 25.2 to 30.8 | 27.33 | 27.49 | 26.58 | 26.87 | ringdown |
+| q_fs8 at code 16, printed | 9.456 | 9.503 | 9.266 | 9.298 | ringdown |
 | f0_untrimmed, 10.6572 to 10.7428 MHz | 10.696 | 10.696 | 10.693 | 10.695 | ringdown |
 | gain_tt, -1.5 to 1.5 dB (project row: -1.0 to 1.0 dB) | -0.23 | | | | gain |
 | power_tt, at most 5 mW | 1.50 | | | | gain |
@@ -36,7 +36,7 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 | pm_common_mode, at least 60 deg, lower of both loads | 83.4 | 80.8 | 85.6 | 90.6 | cmloop |
 | ota_dc_gain, at least 50 dB (project row) | 69.7 | 72.6 | 55.4 | 60.4 | dmloop |
 | booster_margin, at least 60 deg (project row) | 62.5 | 62.8 | 68.8 | 60.9 | booster |
-| ota_settling, at most 0.3% (project row) | 0.009 | 0.031 | 0.204 | 0.046 | settling |
+| ota_settling, at most 0.3% (project row) | 0.009 | 0.021 | 0.204 | 0.046 | settling |
 | powerup, at most 2 us | 0.52 | 0.42 | 0.45 | 0.70 | powerup |
 | noise, at most 200 uVrms (an estimate) | 128.5 | | 165.4 | 178.4 | noise |
 | comparator_trip, 0.4961 to 0.5175 (project row) | 0.5081 | 0.5081 | 0.5081 | 0.5081 | comparator_trip |
@@ -47,12 +47,12 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 | V1 of the search, budget 0.34 V, printed | 0.332 | 0.315 | 0.316 | 0.354 | startup |
 | output range over the V1 and V2 slots, printed | 0.30 to 0.66 V | 0.27 to 0.64 V | 0.24 to 0.60 V | 0.22 to 0.67 V | startup |
 | q_model_agreement, at most 5% | 0.16 | 0.05 | 0.40 | 0.02 | model |
-| q_fs8 of the model against the ring-down's, printed | 9.429 / 9.456 | 9.454 / 9.518 | 9.304 / 9.266 | 9.380 / 9.298 | model |
+| q_fs8 of the model against the ring-down's, printed | 9.429 / 9.456 | 9.448 / 9.503 | 9.304 / 9.266 | 9.380 / 9.298 | model |
 | gain_model, -1.5 to 1.5 dB | -0.21 | -0.19 | -0.58 | -0.36 | model |
-| code found by the model's search, printed | 16 | 16 | 13 | 14 | model |
-| im3, at most 1% (stretch) | 0.26 | 0.36 | 0.66 | 0.65 | model |
-| group_delay, three sections, at most 1 us (stretch) | 0.50 | 0.51 | 0.54 | 0.53 | model |
-| image, at least 50 dB, 8 samples | 51.6 to 57.6 | | | | image, model |
+| code found by the model's search, printed | 16 | 17 | 13 | 14 | model |
+| im3, at most 1% (stretch) | 0.26 | 0.56 | 0.66 | 0.65 | model |
+| group_delay, three sections, at most 1 us (stretch) | 0.50 | 0.48 | 0.54 | 0.53 | model |
+| image, at least 50 dB, 8 samples | 52.1 to 58.8 | | | | image, model |
 | calibration_mismatch, 25.2 to 30.8, 4 samples (project row) | 27.44 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model |
 | trim_lsb, at most 2.1% (project row) | 2.04 | 2.04 | 2.04 | 2.05 | trim |
 | trim_range_down and trim_range_up, at least 20% and 40% (project rows) | 20.8 / 41.3 | 20.7 / 40.9 | 20.7 / 40.9 | 20.9 / 41.7 | trim |
@@ -61,11 +61,11 @@ so the poles sit at fs/8 and 3fs/8 (10.699 MHz) with Q = (3 pi/2)/(-ln a), a = C
 | flow_violations, flow_latches (project row), 0 | 0 and 0 | | | | flow |
 | flow_slack_slow and flow_slack_fast, at least 0 ns | 0.353 and 0.090 | | | | flow |
 
-The ring-down's two modes split by 3.8% at tt, ss_cold and ff_hot and 4.6% at ss_hot (q against three times q_fs8), against 1.2% to 1.9% while the trim array and bootstrapped switch were simulated as schematics. The noise row takes C1 at the code that the search finds at each corner, given by hand in the bench's post command, because benches share no results. Those codes (16, 16, 14 and 15) are the ones that the search found in CI 13.
+The ring-down's two modes split by 3.8% at tt and ff_hot, 3.7% at ss_cold and 4.6% at ss_hot (q against three times q_fs8), against 1.2% to 1.9% while the trim array and bootstrapped switch were simulated as schematics. The noise row takes C1 at the code that the search finds at each corner, given by hand in the bench's post command, because benches share no results. Those codes (16, 16, 14 and 15) are the ones that the search found in CI 15.
 
 ## CI run
 
-CI 13 (commit 2780b8a) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 34.8 minutes on 8 cores and 244.3 CPU-minutes of user time, and the section's `signoff run` 31.7 minutes and 238.6 CPU-minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). Taken from the times of the files in each run folder, startup took 14.7 to 15.6 minutes a corner and gain 14.2 minutes, so the start-up bench is still over the 15-minute bench limit at three corners and bench_time stays on signoff/pending as well. Every deck's operating point was read from its ngspice notes. At ss_cold the ring-down deck (in the ringdown and model benches), the model's readout ring-down and the settling deck reached theirs only through ngspice's transient fallback, as did 6 of the 8 samples of the image bench's path deck. Both stand on signoff/pending.
+CI 15 (commit 24b4422) was green. Both configurations ended SIGNOFF PASS: the section with every spec item met and its 3 planted faults caught, and the ota configuration with drc, lvs and pex of all four drawn blocks, its margin row extracted at every corner and its planted layout fault caught. tests/run_all.tcl passed 177 tests. The whole CI took 32.1 minutes on 8 cores and 225.9 CPU-minutes of user time, and the section's `signoff run` 29.3 minutes and 220.8 CPU-minutes. The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minutes that keep CI within two hours on a 2-core machine, so ci_cpu_time stays on signoff/pending (doc/failures/ci-cpu-time-extracted-ota.md). Taken from the times of the files in each run folder, startup took 12.8 to 14.2 minutes a corner, gain 13.2 minutes and powerup 4.9 to 5.4 minutes, so every bench stayed within its 15-minute limit. The start-up bench is within 10% of that limit and moves with the machine's load: it took 14.7 to 15.6 minutes a corner in CI 13 on the same circuits. Every deck's operating point was read from its ngspice notes, and none came from ngspice's transient fallback (doc/failures/ss-cold-operating-point.md, doc/failures/image-paths-operating-point.md).
 
 ## Layout
 
@@ -90,7 +90,7 @@ The simulated netlist is signoff's own capacitance-only extraction, in which Mag
 | trim_array | 2,626 um2 | 144 fF | both configurations |
 | boot_switch | 1,518 um2 | 79 fF | both configurations |
 
-Areas and wiring are those that `signoff run signoff/ota.toml` reported in CI 13. There drc, lvs and pex passed on all four blocks, and lvs refused the planted layout fault (tests/faults/layout_pair_gates_swapped.patch, which swaps the gates of two input-pair pieces). doc/ota_layout.png (`make layout-png`) and doc/trim_array_layout.png are drawn by scripts/layout_png.py from the GDS files.
+Areas and wiring are those that `signoff run signoff/ota.toml` reported in CI 15. There drc, lvs and pex passed on all four blocks, and lvs refused the planted layout fault (tests/faults/layout_pair_gates_swapped.patch, which swaps the gates of two input-pair pieces). doc/ota_layout.png (`make layout-png`) and doc/trim_array_layout.png are drawn by scripts/layout_png.py from the GDS files.
 
 The section's configuration lists only leaf blocks as cells, and the decks include the track-and-hold, resonator and comparator around them, so every trim array and bootstrapped switch of the section is simulated from its layout. The trim array's wiring adds about 14 fF to C1 at code 16, so the fixed part of C1 is 228.0 fF (12.275 um square), and C1 at code 16 is 332.1 fF at tt on the trim bench as on the schematic. Without the shields the drawn array missed trim_lsb and trim_range_down, and the first switch layout lost a fifth of its boost to the wiring on its gate node (doc/failures/trim_array-layout-wiring.md, doc/failures/boot_switch-layout-boost.md).
 
@@ -98,9 +98,9 @@ The section's configuration lists only leaf blocks as cells, and the decks inclu
 
 Each mismatch run draws every device of the kit's mismatch library with signoff's fixed seeds, at tt.
 
-The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 13. The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
+The comparator now has a static pMOS preamplifier (128 x 1 um pair, gain 6.4 to 9.8 over the corners) ahead of a smaller StrongARM, and its divider is three times the first cut so that the pair's gate leaves the transfer near 0.5 (doc/failures/comparator-mismatch-offset.md). On its 30 samples at tt, comparator_trip_mismatch read 0.4996 to 0.5102, none of 30 outside in CI 15. The row samples tt only. The preamplifier's gain falls to 6.36 at ss_hot, where the StrongARM's share is about 1.37 times that at tt, and that corner is not sampled.
 
-The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 13). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA, with the trim array and bootstrapped switch as schematics), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
+The OTA's input-referred offset reads -3.68 to 3.47 mV at 3 sigma about the mean on its 30 samples at tt (ota_offset, CI 15). The same 30 samples at ff_hot, run outside CI on the settling branch's last commit (4e3c28c, the same OTA, with the trim array and bootstrapped switch as schematics), read -5.33 to 5.10 mV against the 6 mV budget. With the 32 um input pair they had read -6.07 to 5.75 mV.
 
 `make mismatch` (the whole section's search and its ring-down on 8 fixed-seed samples at tt, review/mismatch.toml) ran on commit d55de58, before the trim array and bootstrapped switch were simulated from their layouts, with the OTA and bias block extracted and the other blocks schematic, eight runs at once on the 8-core machine, in 13.2 minutes and 101 CPU-minutes. Every sample trimmed into 25.2 to 30.8, within codes 14 to 16:
 
@@ -132,20 +132,20 @@ The search trims Q to 28 within 10%. The table keeps the plan's shares and sets 
 
 | Term | Share of Q | This design | Source |
 |---|---|---|---|
-| SAR quantisation, half an LSB near code 8 | 1.0% | 1.02% (trim_lsb 2.04%) | trim, C1 by code, CI 13 |
-| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 13) | comparator_trip, 30 samples (above) |
-| OTA offset through the ring-down, 0.27 Vos | 1.3% | 0.8% (-3.68 to 3.47 mV at 3 sigma, CI 13) | ota_offset, 30 samples (above) |
+| SAR quantisation, half an LSB near code 8 | 1.0% | 1.02% (trim_lsb 2.04%) | trim, C1 by code, CI 15 |
+| comparator offset, 3 mV at 3 sigma on D V1 | 2.6% | about 2.3% at 3 sigma (trip-ratio spread 0.4996 to 0.5102 on 30 samples at tt, CI 15) | comparator_trip, 30 samples (above) |
+| OTA offset through the ring-down, 0.27 Vos | 1.3% | 0.8% (-3.68 to 3.47 mV at 3 sigma, CI 15) | ota_offset, 30 samples (above) |
 | divider ratio, MIM matching and plate parasitics | 0.5% | in the comparator figure | comparator_trip, 30 samples |
 | comparator node droop over 16 slots at ff_hot | 0.5% | 0.16 mV of droop against 0.5 mV (0.21 mV at ss_hot) | comparator, commit bf1a4e3 |
 | noise on V1 and V2, 3 sigma | 0.8% | not simulated | ngspice's transient is noiseless |
 | kick and charge injection | 1.0% | inside the trimmed-Q figures | startup |
-| settling leak between the two modes | 1.1% | 3.8% at tt to 4.6% at ss_hot | ringdown, q against 3 q_fs8, CI 13 |
+| settling leak between the two modes | 1.1% | 3.8% at tt to 4.6% at ss_hot | ringdown, q against 3 q_fs8, CI 15 |
 | ring-down measurement | 0.5% | within 0.04% on known answers | tests/test_measurements.tcl |
 | simulator tolerance of the whole-section decks | 1.0% (added) | Q reads 0.47% low against reltol 1e-4 | ringdown at tt, doc/failures/section-bench-run-time.md |
 | sum, systematic and random apart | 8.6% | | |
 | sum of every term, against 10% | 10.3% | | |
 
-The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 3.8% to 4.6% over the corners, is far over its 1.1% share. It was 1.0% at tt with the 32 um input pair in CI 9 and 1.2% to 1.9% in CI 11, before the trim array and bootstrapped switch were simulated from their layouts. The model's block ring-down reads a one-slot leak of 0.36% to 0.62% against about 0.1% at tt before. The cause has not been analysed. The search trims the split out with the rest, and the four corners trimmed to 27.30 to 27.53 in CI 13. The whole-section mismatch run of commit d55de58 trimmed its eight samples to 27.57 to 28.58.
+The first cut's whole-section decks ran at reltol 1e-3 and read Q 1% high against reltol 1e-4. That bias is a budget term of its own, which takes the sum of every term to 10.3%, past the 10% limit. The split between the two modes, 3.7% to 4.6% over the corners, is far over its 1.1% share. It was 1.0% at tt with the 32 um input pair in CI 9 and 1.2% to 1.9% in CI 11, before the trim array and bootstrapped switch were simulated from their layouts. The model's block ring-down reads a one-slot leak of 0.37% to 0.62% against about 0.1% at tt before. The cause has not been analysed. The search trims the split out with the rest, and the four corners trimmed to 27.30 to 27.53 in CI 15. The whole-section mismatch run of commit d55de58 trimmed its eight samples to 27.57 to 28.58.
 
 ## Running
 
@@ -205,13 +205,13 @@ The gain is the steady amplitude of the output samples at phie fall over that of
 
 The startup bench is a command (scripts/startup.tcl). It runs the search deck with signoff's corner header and cell netlist, reads the code that the search found, and then runs the ring-down deck with that code at the other end of the temperature range: 125 C after a search at tt or a cold corner, -40 C after a hot one. That ring-down gives q_drift, so each corner searches once. tests/test_startup.tcl checks how the command builds its decks and reads the code.
 
-The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner (16 at tt and ss_cold, 14 at ss_hot and 15 at ff_hot in CI 13), given in the bench's post command, from the capacitor parts without the trim array's wiring, which makes kT/C1 read up to 3% high. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
+The noise figure is an estimate from .noise in the readout phase plus the kT/C terms (scripts/noise_estimate.tcl), because ngspice has no periodic noise analysis. kT/C1 reaches the output through b/(1-a), kT/C2 through a/(1-a), and the OTA's folded wideband noise through 1/(1-a), because an output sample's noise is captured into C2 with it. C1 is taken at the code that the search found at each corner (16 at tt and ss_cold, 14 at ss_hot and 15 at ff_hot in CI 15), given in the bench's post command, from the capacitor parts without the trim array's wiring, which makes kT/C1 read up to 3% high. Benches share no results, so these codes must follow the search by hand. tests/test_noise_estimate.tcl checks each term against a charge recursion of the sampled section run in Tcl with fixed seeds, and the folding on an RC case whose answer is kT/C.
 
 ## Open items
 
-signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 13. Not met: CI's wall time and CPU time, the bench time of startup, the simulator tolerance against the Q budget, and the operating points of the image bench's path deck and of three decks at ss_cold, which come from ngspice's transient fallback (doc/failures/image-paths-operating-point.md, doc/failures/trim_array-layout-wiring.md). Watched but judged by no row:
-- The split between the two modes, 3.8% to 4.6% since the trim array and bootstrapped switch are simulated from their layouts (Q budget, above).
-- The image rejection, whose worst sample fell from 58.9 to 51.6 dB with the drawn blocks. Without mismatch, the image bench at tt reads 68.5 dB with the trim array and switch as schematics (commit db6c339) and 53.8 dB with the drawn ones, because path 1's C1 then reads 0.4% to 0.7% above the other two in the path deck. The cause has not been found.
+signoff/pending lists every figure that is not met, each with its reason, and CI prints it. Every part of the specification is built, and every spec row of both configurations is met in CI 15. Not met: CI's wall time and CPU time, and the simulator tolerance against the Q budget. Watched but judged by no row:
+- The split between the two modes, 3.7% to 4.6% since the trim array and bootstrapped switch are simulated from their layouts (Q budget, above).
+- The image rejection, whose worst sample fell from 58.9 dB to 52.1 dB (CI 15) with the drawn blocks. Without mismatch, the image bench at tt reads 68.5 dB with the trim array and switch as schematics (commit db6c339) and 53.8 dB with the drawn ones, because path 1's C1 then reads 0.4% to 0.7% above the other two in the path deck. The cause has not been found.
 - The image and calibration benches leave the model's block ring-down out, so their model reads Q about 2% high at tt (scripts/lib/model_params.tcl).
 - The thin differential margin at the crossings (60.2 degrees at slow_cold_bcs, run before the drawn trim array and switch were simulated).
 

@@ -57,7 +57,7 @@ While rst_n is low the code is 16 and the section filters. Once rst_n rises the 
 
 ## Performance
 
-Every figure below is from "CI 13", the clean-clone CI run of commit 2780b8a named in the README. "Extracted" means that the run simulates the four drawn blocks (OTA, bias block, trim array and bootstrapped switch) from their extracted layouts (capacitance only) wherever its deck holds them, with every other device as a schematic. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
+Every figure below is from "CI 15", the clean-clone CI run of commit 24b4422 named in the README. "Extracted" means that the run simulates the four drawn blocks (OTA, bias block, trim array and bootstrapped switch) from their extracted layouts (capacitance only) wherever its deck holds them, with every other device as a schematic. "Model" means the real-number model, with its parameters taken from block simulations of the same run at the same corner.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below is from "CI 13", the clean-clone CI run of commit 2780b8a nam
 | Q after trim, 25.2 to 30.8 | 27.40 | 27.53 | 27.30 | 27.33 | startup, extracted |
 | code found | 16 | 16 | 14 | 15 | startup, extracted |
 | Q at the other temperature extreme with that code, 25.2 to 30.8 | 26.90 | 26.58 | 28.47 | 28.01 | startup, extracted |
-| Q before trim at code 16, printed | 27.33 | 27.50 | 26.58 | 26.87 | ringdown, extracted |
+| Q before trim at code 16, printed | 27.33 | 27.49 | 26.58 | 26.87 | ringdown, extracted |
 | f0 before trim, 10.6572 to 10.7428 MHz | 10.696 | 10.696 | 10.693 | 10.695 | ringdown, extracted |
 | centre gain after trim, -1.5 to 1.5 dB | -0.23 | | | | gain, extracted |
 | centre gain after trim, -1.5 to 1.5 dB | -0.21 | -0.19 | -0.58 | -0.36 | model |
@@ -74,13 +74,13 @@ Every figure below is from "CI 13", the clean-clone CI run of commit 2780b8a nam
 | common-mode loop phase margin, at least 60 deg | 83.4 | 80.8 | 85.6 | 90.6 | cmloop, extracted |
 | cascode booster loops' phase margin, at least 60 deg | 62.5 | 62.8 | 68.8 | 60.9 | booster, extracted |
 | OTA DC gain, at least 50 dB | 69.7 | 72.6 | 55.4 | 60.4 | dmloop, extracted |
-| readout step still to come at the end of its slot, at most 0.3% | 0.009 | 0.031 | 0.204 | 0.046 | settling, extracted |
+| readout step still to come at the end of its slot, at most 0.3% | 0.009 | 0.021 | 0.204 | 0.046 | settling, extracted |
 | power-up settling, at most 2 us | 0.52 | 0.42 | 0.45 | 0.70 | powerup, extracted |
 | output noise over 200 kHz, at most 200 uVrms (an estimate) | 128.5 | | 165.4 | 178.4 | noise, extracted |
-| image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 51.6 to 57.6 | | | | image, model with paths from an extracted mismatch run |
+| image of an 8.32 MHz tone, at least 50 dB below it, 8 mismatch samples | 52.1 to 58.8 | | | | image, model with paths from an extracted mismatch run |
 | model Q against the transistor ring-down at code 16, at most 5% | 0.16 | 0.05 | 0.40 | 0.02 | model against ringdown, extracted |
-| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.36 | 0.66 | 0.65 | model |
-| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.50 | 0.51 | 0.54 | 0.53 | model |
+| IM3 of two 0.3 Vpp tones 7.5 kHz either side of f0, at most 1% (stretch) | 0.26 | 0.56 | 0.66 | 0.65 | model |
+| group delay variation over +-100 kHz, three sections, at most 1 us (stretch) | 0.50 | 0.48 | 0.54 | 0.53 | model |
 | trimmed Q under mismatch, 25.2 to 30.8, 4 samples | 27.44 to 27.96 (codes 16, 16, 17, 16) | | | | calibration, model with comparator and OTA offsets on transistors |
 | trimmed Q of the whole section under mismatch, 8 samples (outside CI) | 27.57 to 28.58 (codes 14 to 16) | | | | make mismatch, commit d55de58, OTA and bias extracted, trim array and switch schematic |
 | OTA offset, within 6 mV at 3 sigma, 30 samples | -3.68 to 3.47 mV | | | -5.33 to 5.10 mV (outside CI, commit 4e3c28c, trim array and switch schematic) | ota_offset, extracted |
@@ -91,11 +91,11 @@ Every figure below is from "CI 13", the clean-clone CI run of commit 2780b8a nam
 | switch settling against its budget, at most 1 | 0.33 | 0.42 | 0.46 | 0.33 | switch_ron, extracted |
 | bootstrapped switch on-resistance, at most 1000 ohm | 283 | 360 | 387 | 276 | switch_ron, extracted |
 
-The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 13): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
+The search logic, in Icarus and through the stock OpenROAD flow (logic and flow benches, CI 15): 0 failed checks on the RTL and on the routed netlist, 0 unknown outputs after reset, 0 latches, 0 routing violations, and a worst slack of 0.353 ns at the slow corner and 0.090 ns at the fast corner (hold, with a 5% derate).
 
 ## Curves
 
-The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 13, the run of the table above.
+The plots are drawn by scripts/datasheet.tcl (`make datasheet`) from the bench folders of CI 15, the run of the table above.
 
 ![Model response](plots/response.png)
 
@@ -115,21 +115,20 @@ The OTA's differential loop gain and phase in the readout configuration at each 
 
 ![OTA layout](ota_layout.png)
 
-The drawn OTA, 15,698 um2 of drawn area (CI 13).
+The drawn OTA, 15,698 um2 of drawn area (CI 15).
 
 ![Trim array layout](trim_array_layout.png)
 
-The drawn damping trim array, 2,626 um2 (CI 13), with a grounded TopMetal1 shield between every two columns of different bits.
+The drawn damping trim array, 2,626 um2 (CI 15), with a grounded TopMetal1 shield between every two columns of different bits.
 
 ## The model
 
 model/curlew_if.sv is a real-number SystemVerilog model of one section with the ports of the SPICE cell (less supplies and ibias), for a chip-level testbench in Icarus. It takes the phases, the search logic's controls and a real differential input, and gives the output and the comparator's decision. Each instance reads a parameter file (the PARAMS parameter or `+curlew_if_params=PATH`) with C1 by code, each path's C1 and C2 banks and sampling instant, the summing-node capacitance, the OTA's gain, settling leak, offset and cubic, the kick, vocm and the comparator's ratio and offset. The model bench writes that file from block simulations at its corner (scripts/lib/model_params.tcl). Drive the input in steps of 0.1 ns or finer, because the model interpolates it to each path's sampling instant.
 
-The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.4% of the transistors' at every corner in CI 13. The image and calibration benches leave the block ring-down out to save time, and their model then reads Q about 2% high at tt.
+The model's readout has two terms, a one-slot leak and a loss per pass, read from the two modes of a kicked block ring-down of the resonator with its OTA, bias block, phase decoder and track-and-hold at the corner, at the search's amplitude and at a small one (benches/model/readout_ringdown.sp). The rise of the loss with amplitude becomes the model's cubic, so its IM3 at 125 C carries the amplitude-dependent settling. Nothing is fitted to the ring-down that the Q row compares against. The model's Q is within 0.4% of the transistors' at every corner in CI 15. The image and calibration benches leave the block ring-down out to save time, and their model then reads Q about 2% high at tt.
 
 ## Not met
 
-- CI's wall time and CPU time and the bench time of startup (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
-- The operating points of the image bench's path deck and of the ring-down, readout ring-down and settling decks at ss_cold, which come from ngspice's transient fallback (README, CI run).
+- CI's wall time and CPU time (README, CI run), and the simulator tolerance term of the Q budget (README, Q budget).
 
 The calibration row under mismatch has only four samples, to keep CI's CPU time down, so it shows the offsets at work rather than a yield.
