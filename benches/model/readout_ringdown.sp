@@ -7,9 +7,9 @@ model parameters: ring-down of the resonator, OTA, bias and decoder after one ki
 .include benches/common/next_section.sp
 
 * The comparator is left out. Its plates switch only on sv1 and sv2, which stay low here.
-* itl1 as in the ring-down deck, whose operating point this deck shares: the outputs rest at a
-* rail at t = 0, and with the default DC iteration limit of 100 ss_cold needed the transient
-* fallback.
+* itl1 as in the ring-down deck, for the same reason: every path phase is low at t = 0, the
+* outputs rest at a rail, and with the default DC iteration limit of 100 ss_cold needed the
+* transient fallback.
 .option chgtol=3e-15 itl1=500
 
 * trim code and controls through the section's logic-input buffers

@@ -6,7 +6,7 @@ Once the trim array and bootstrapped switch were simulated from their layouts (C
 - the model's readout ring-down;
 - the settling deck.
 
-CI 14 (commit 6795a3c) showed the same. At t = 0 every path phase is low, so the OTA has no feedback at DC. In the ring-down decks its outputs rest at a rail, and the plates behind the open switches are set by leakage alone. Each gmin step has at most itl2 Newton iterations (50 by default), and at ss_cold that was not enough for these decks. In the settling deck the fallback left the outputs 0.45 V apart (0.157 V and 0.612 V) at the start of the run.
+CI 14 (commit 6795a3c) showed the same. At t = 0 every path phase is low, so the OTA has no feedback at DC. In the ring-down decks its outputs rest at a rail, and the plates behind the open switches are set by leakage alone. With ngspice's default iteration limits, gmin and source stepping did not reach that point at ss_cold. The limits are itl1 (100) for the DC solve, and itl2 (50) for each gmin or source step. In the settling deck the fallback left the outputs 0.45 V apart (0.157 V and 0.612 V) at the start of the run.
 
 ## Attempts
 We ran copies of each CI 14 deck that stop after the operating point or after 0.2 ns of transient, one ngspice run each. A result in op mode alone did not always hold in the transient's operating point.
